@@ -1,0 +1,65 @@
+* ---------------------------------------------------------------------------
+* r2r_bias.spice  reference mirrors and fixed bias voltages
+* ---------------------------------------------------------------------------
+* Every fixed current of the driver copies the 10 uA at ibias: the ibias
+* diode (nmos, W/L = 2) or vbp (pmos, W/L = 4) at 10 uA.
+
+.subckt r2r_bias vdd vss ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv
+
+* input diode and pmos reference
+xmb0  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* pmos cascode bias
+* diode at the cascodes' current density, 0.2 V below vdd. The top mirrors
+* keep 0.2 V, which leaves the n pair 0.28 V of drain-source voltage at
+* 1.65 V of common mode on a 1.71 V supply
+xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=43
+
+* nmos cascode bias, 0.2 V above vss
+xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb6  vcn   vcn   xcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
+
+* class-AB bias, nmos side
+* output device copy at 1/24 under a class-AB device copy, both at 10 uA
+xmb7  vabn  vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* class-AB bias, pmos side
+xmb10 vabp  ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb11 vabp  vabp  xabp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* comparator common mode, vdd / 2
+xrb13 vdd   vt2   vss sky130_fd_pr__res_high_po w=0.35 l=108
+xrb14 vt2   vss   vss sky130_fd_pr__res_high_po w=0.35 l=108
+
+* replica centre clamps
+* diodes that copy the clamp devices at 5 uA, 0.2 V off each rail
+xmb15 vcl_lo vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb16 vcl_lo vcl_lo xlo vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb16 xlo   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
+xmb17 vcl_hi ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb18 vcl_hi vcl_hi xhi vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=43
+
+* dV chain references, 2 uA at low density
+* the chain's sources and sinks copy these at 0.1 to 0.25 uA/um, deep in
+* weak inversion, so they stay saturated with 0.15 V across them
+xmb19 vbp_dv ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmb20 vbp_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
+xmb21 vbn_dv vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmb22 vbn_dv vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* wire loads (estimates)
+cwvcp vcp vss 20f
+cwvcn vcn vss 20f
+cwabn vabn vss 20f
+cwabp vabp vss 20f
+
+.ends r2r_bias

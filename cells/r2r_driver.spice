@@ -1,0 +1,23 @@
+* ---------------------------------------------------------------------------
+* r2r_driver.spice  driver macro, analog core and gain logic
+* ---------------------------------------------------------------------------
+
+.include r2r_input.spice
+.include r2r_classab.spice
+.include r2r_gmloop.spice
+.include r2r_bias.spice
+.include r2r_fbnet.spice
+.include r2r_analog.spice
+.include r2r_ctrl.spice
+
+.subckt r2r_driver vdd vss inp out ibias clk rst_n gain1 gain0
+
+xctrl   vdd vss clk rst_n gain1 gain0 sel2 sel1 sel0 r2r_ctrl
+xcore   vdd vss inp out ibias sel2 sel1 sel0 r2r_analog
+
+* select lines to the switch drivers (estimates)
+cwsel2  sel2 vss 10f
+cwsel1  sel1 vss 10f
+cwsel0  sel0 vss 10f
+
+.ends r2r_driver
