@@ -4,7 +4,7 @@
 * Every fixed current of the driver copies the 10 uA at ibias: the ibias
 * diode (nmos, W/L = 2) or vbp (pmos, W/L = 4) at 10 uA.
 
-.subckt r2r_bias vdd vss ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv
+.subckt r2r_bias vdd vss ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vfcn vfcp
 
 * input diode and pmos reference
 xmb0  ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -12,17 +12,17 @@ xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pmos cascode bias
-* diode at the cascodes' current density, 0.2 V below vdd. The top mirrors
-* keep 0.2 V, which leaves the n pair 0.28 V of drain-source voltage at
-* 1.65 V of common mode on a 1.71 V supply
+* diode at the cascodes' current density, 0.3 V below vdd. The mirrors
+* need the 0.3 V to stay saturated at the clamped tail current, and the n
+* pair keeps 0.25 V of drain-source voltage at 1.65 V of common mode
 xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=65
 
-* nmos cascode bias, 0.2 V above vss
+* nmos cascode bias, 0.3 V above vss
 xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb6  vcn   vcn   xcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=65
 
 * class-AB bias, nmos side
 * output device copy at 1/24 under a class-AB device copy, both at 10 uA
@@ -34,6 +34,17 @@ xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 xmb10 vabp  ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb11 vabp  vabp  xabp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* floating source bias, nmos side
+* mirror device copy at 10 uA under a floating source device copy
+xmb23 vfcn  vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb24 vfcn  vfcn  xfcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+
+* floating source bias, pmos side
+xmb26 vfcp  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb27 vfcp  vfcp  xfcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=2 ad=1.392 as=2.784 pd=10.58 ps=21.16
 
 * comparator common mode, vdd / 2
 xrb13 vdd   vt2   vss sky130_fd_pr__res_high_po w=0.35 l=108

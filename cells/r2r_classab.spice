@@ -5,32 +5,32 @@
 * The floating source sets the left branch, both mirrors copy it to the
 * right, and the class-AB pair splits it between the output gates.
 
-.subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp
+.subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* lvt W/L 60/2: Vsg near 0.6 V at 26 uA, so the floating source keeps
-* about 0.25 V across it at 1.71 V and -40 C; L = 2 um for output resistance
-* at the 0.3 V that the cascodes leave across them
-xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+* W/L 24/2 (bottom 12/2) keeps the mirrors out of weak inversion, so their thermal noise
+* stays below the input pairs'; lvt leaves the floating source about 0.2 V
+* at 1.71 V and -40 C
+xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 
 * top cascodes
 xm7   tl  vcp dnb  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * bottom mirror, folds at the p pair drains
-xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * bottom cascodes
 xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * floating current source
-* same devices and gate biases as the class-AB pair, so the left branch
-* current follows the output bias
-xm13  tl  vabn bl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm14  bl  vabp tl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* its gate biases stack a mirror copy under a copy of xm13 or xm14, so the
+* left branch holds 20 uA while the mirror voltages move with the tails
+xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm14  bl  vfcp tl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * class-AB control
 xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -41,9 +41,9 @@ xm16  gn  vabp gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16
 xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
 xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
-* cascoded miller capacitors, 1.57 pF each
-xcc1  dna  out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xcc2  dpa  out sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+* cascoded miller capacitors, 1.1 pF each
+xcc1  dna  out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
+xcc2  dpa  out sky130_fd_pr__cap_mim_m3_1 w=23.5 l=23.5
 
 * wire loads (estimates)
 cwgp  gp  vss 10f

@@ -13,7 +13,7 @@
 .subckt r2r_driver vdd vss inp out ibias clk rst_n gain1 gain0
 
 xctrl   vdd vss clk rst_n gain1 gain0 sel2 sel1 sel0 r2r_ctrl
-xcore   vdd vss inp out ibias sel2 sel1 sel0 r2r_analog
+xcore   vdd vss inp out ibias sel2 sel1 sel0 vinn vinn vint vint r2r_analog
 
 * select lines to the switch drivers (estimates)
 cwsel2  sel2 vss 10f

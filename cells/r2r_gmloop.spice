@@ -3,9 +3,12 @@
 * ---------------------------------------------------------------------------
 * The replica's differential current G0 dV and the comparator's current
 * 8 dV / (R_ref + 2/gm_f) meet at vint. Their difference is integrated on
-* cint and turned into the tail current of all four input pairs.
+* cint and turned into the tail current of all four input pairs. The
+* integrator output vint and the V-to-I input vgate are one net at the
+* level above; they are separate ports so that a bench can open the loop
+* there.
 
-.subckt r2r_gmloop vdd vss vsense va vb rna rnb rpa rpb vctl_n vctl_p vcp vcn vabn vabp ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv
+.subckt r2r_gmloop vdd vss vsense va vb rna rnb rpa rpb vctl_n vctl_p vcp vcn vabn vabp ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vint vgate vfcn vfcp
 
 * replica dV chain, centred on vc
 * 2 uA through 2 x 8.75 kOhm gives dV = 35 mV. Source and sink copy the
@@ -48,16 +51,16 @@ xq10  s2m   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 * cascodes and floating source as in the main summing stage, so the
 * replica drains sit at the main drains' voltages; top mirror twice as
 * wide because it also carries T2
-xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=122.3 ps=142.9
-xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=122.3 ps=142.9
+xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xq13  rtl   vcp   rna vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xq14  vint  vcp   rnb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq15  rpa   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
-xq16  rpb   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xq15  rpa   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xq16  rpb   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xq17  rbl   vcn   rpa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xq18  vint  vcn   rpb vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq19  rtl   vabn  rbl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xq20  rbl   vabp  rtl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq19  rtl   vfcn  rbl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq20  rbl   vfcp  rtl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * integrator, 2 pF to vdd
 xcint vint  vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
@@ -67,7 +70,7 @@ xcint vint  vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * adds a 1.1 uA floor (0.1x), so the integrator can never park the tails off
 xq21  xs    vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.8 l=2 nf=4 ad=6.496 as=9.744 pd=46.36 ps=69.54
 xr21  xs    xv    vss sky130_fd_pr__res_high_po w=1.41 l=21
-xq22  vctl_n vint xv  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq22  vctl_n vgate xv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xq23  vctl_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.88 l=2 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 
 * tail control mirrors, 1:1 copies of the tail devices

@@ -1,0 +1,82 @@
+* gm_sweep.sp  input gm over 31 common modes, gm loop active
+* ---------------------------------------------------------------------------
+* The blocks are wired here as in r2r_analog, with a 0 V source in each main
+* drain line. vinn follows vfb at DC through lbrk and takes the differential
+* half of the test signal through cbrk, so the common mode and with it the
+* gm loop stay still at the test frequency. out is held at AC ground, so the
+* summing stage loads the drains as in closed loop.
+
+.include ../cells/r2r_driver.spice
+
+.param vdd = 1.8  vcm = 0.15
+
+vdd   vdd 0 {vdd}
+ibias vdd ibias 10u
+vsrc  src 0 dc {vcm} ac 0.5
+rsrc  src inp 1k
+
+vsel  sel_s 0 {vdd}
+rsel0 sel_s sel0 50
+rsel1 0 sel1 50
+rsel2 0 sel2 50
+
+xinput  vdd 0 inp vinn va vb vctl_n vctl_p dna dnb dpa dpb rna rnb rpa rpb r2r_input
+vdna    dna dna_c 0
+vdnb    dnb dnb_c 0
+vdpa    dpa_c dpa 0
+vdpb    dpb_c dpb 0
+xclass  vdd 0 dna_c dnb_c dpa_c dpb_c out vcp vcn vabn vabp vfcn vfcp r2r_classab
+xgm     vdd 0 vsense va vb rna rnb rpa rpb vctl_n vctl_p vcp vcn vabn vabp ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vint vint vfcn vfcp r2r_gmloop
+xbias   vdd 0 ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vfcn vfcp r2r_bias
+xfb     vdd 0 out vfb vsense sel2 sel1 sel0 r2r_fbnet
+
+* wire loads of r2r_analog
+cwinp   inp    0 30f
+cwvinn  vinn   0 20f
+cwvfb   vfb    0 10f
+cwsense vsense 0 20f
+cwdna   dna    0 15f
+cwdnb   dnb    0 15f
+cwdpa   dpa    0 15f
+cwdpb   dpb    0 15f
+cwrna   rna    0 15f
+cwrnb   rnb    0 15f
+cwrpa   rpa    0 15f
+cwrpb   rpb    0 15f
+cwout   out    0 40f
+cload   out    0 10p
+
+* DC feedback, AC break
+lbrk  vfb vinn 1g
+cbrk  vinn vneg 1
+vneg  vneg 0 dc 0 ac -0.5
+cacg  out 0 1
+
+.control
+let points = 31
+let cms = vector(points)
+let gms = vector(points)
+let k = 0
+while k < points
+  let level = 0.15 + 0.05 * k
+  alterparam vcm = $&level
+  reset
+  ac lin 1 1k 1k
+  let cms[k] = level
+  let gms[k] = real((i(vdnb) - i(vdna) + i(vdpa) - i(vdpb)) / (v(inp) - v(vinn)))
+  let k = k + 1
+end
+
+* one row a common mode
+set wr_singlescale
+set wr_vecnames
+setplot new
+let cm = cms
+let gm = gms
+setscale cm
+wrdata gm.dat gm
+let gm_us = 1e6 * gm
+print gm_us
+.endc
+
+.end

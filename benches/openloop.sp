@@ -1,0 +1,53 @@
+* openloop.sp  gain-1 loop gain by double injection at vinn
+* ---------------------------------------------------------------------------
+* The AC analyses see the logic as static levels, so the selects are driven
+* here at the gain-1 code. The break sits between the feedback switch (vfb)
+* and the input pairs (vinn), so string, switch and gate load stay in the loop.
+
+.include ../cells/r2r_driver.spice
+
+.param vdd = 1.8  vcm = 0.9
+.param acv = 1  aci = 0
+
+vdd   vdd 0 {vdd}
+ibias vdd ibias 10u
+vsrc  src 0 {vcm}
+rsrc  src inp 1k
+
+* gain-1 select code through 50 Ohm
+vsel  sel_s 0 {vdd}
+rsel0 sel_s sel0 50
+rsel1 0 sel1 50
+rsel2 0 sel2 50
+
+xdut  vdd 0 inp out ibias sel2 sel1 sel0 vinn vfb vint vint r2r_analog
+cload out 0 10p
+
+* injection at the break
+vinj  vinn vfb dc 0 ac {acv}
+iinj  0 vfb dc 0 ac {aci}
+
+.control
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1k 1g
+let vxr = real(v(vinn))
+let vxi = imag(v(vinn))
+let vyr = real(v(vfb))
+let vyi = imag(v(vfb))
+wrdata vinj.dat vxr vxi vyr vyi
+
+alterparam acv = 0
+alterparam aci = 1
+reset
+ac dec 20 1k 1g
+let ix = -i(vinj)
+let iy = 1 - ix
+let ixr = real(ix)
+let ixi = imag(ix)
+let iyr = real(iy)
+let iyi = imag(iy)
+wrdata iinj.dat ixr ixi iyr iyi
+.endc
+
+.end
