@@ -23,10 +23,11 @@ def double_injection(vx, vy, ix, iy):
     """Loop gain from Middlebrook's two injections at one break.
 
     vx, vy: voltages on the amplifier and return sides under voltage
-    injection; ix, iy: currents into the two sides under current injection.
+    injection; ix, iy: currents from the injection node into the two sides
+    under current injection.
     """
     tv = -vy / vx
-    ti = -iy / ix
+    ti = iy / ix
     return (tv * ti - 1) / (tv + ti + 2)
 
 
@@ -103,6 +104,19 @@ def settling_time(time, value, start, stop, band=1e-3, flat=0.25e-3):
     if 3 * settled_at > stop - start:
         raise MeasureError("the window is shorter than three times the settling time")
     return float(settled_at), final
+
+
+def entry_time(time, value, target, band):
+    """Last time that value enters target +- band. It must end inside."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    _finite(time, value)
+    outside = np.flatnonzero(np.abs(value - target) > band)
+    if len(outside) and outside[-1] == len(time) - 1:
+        raise MeasureError(f"ends at {value[-1]:.6g}, outside {target:.6g} +- {band:.3g}")
+    if len(outside) == 0:
+        return float(time[0])
+    return float(time[outside[-1] + 1])
 
 
 # ---------------------------------------------------------------- sweeps

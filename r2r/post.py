@@ -73,6 +73,21 @@ def settle(arguments):
     return {arguments.figure: worst * arguments.scale}
 
 
+def startup(arguments):
+    time, out, itn, itp = read_record(arguments.record, ["time", arguments.node, "itn", "itp"])
+    reference = read_record(arguments.reference, ["itn", "itp"])
+    stop = time[-1]
+    taken, final = measure.settling_time(time, out, 0.0, stop)
+    if abs(final - arguments.target) > arguments.match:
+        raise measure.MeasureError(f"out settles at {final:.4f} V, not at {arguments.target:.4f} V")
+    times = [taken]
+    for tail, (level,) in zip((itn, itp), reference):
+        if level <= 0:
+            raise measure.MeasureError("a tail carries no current at the operating point")
+        times.append(measure.entry_time(time, tail, level, 0.02 * level))
+    return {"t_start_us": max(times) * 1e6}
+
+
 def offset(arguments):
     time, value = read_record(arguments.record, ["time", arguments.node])
     final = measure.final_value(time, value, arguments.start, arguments.stop)
@@ -109,6 +124,14 @@ def main(argv=None):
     one.add_argument("--figure", default="t_settle_ns")
     one.add_argument("--scale", type=float, default=1e9)
     one.set_defaults(run=settle)
+
+    one = commands.add_parser("startup")
+    one.add_argument("--record", default="startup.dat")
+    one.add_argument("--reference", default="startop.dat")
+    one.add_argument("--node", default="v(out)")
+    one.add_argument("--target", type=float, required=True)
+    one.add_argument("--match", type=float, default=10e-3)
+    one.set_defaults(run=startup)
 
     one = commands.add_parser("offset")
     one.add_argument("--record", default="offset.dat")
