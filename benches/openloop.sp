@@ -23,6 +23,15 @@ rsel2 0 sel2 50
 xdut  vdd 0 inp out ibias sel2 sel1 sel0 vinn vfb vint vint r2r_analog
 cload out 0 10p
 
+* gm loop held at AC ground
+* With vinn open, the path out - vsense - gm loop - tails - offset - out is a
+* loop of its own, and in the crossover region its gain exceeds one, so the
+* opened system has a right-half-plane pole and one 0 dB crossing no longer
+* tells the margin. cfreeze holds the integrator output still at AC and
+* leaves its operating point alone; the gm loop's own margin is the gmloop
+* bench's figure.
+cfreeze vint 0 1
+
 * injection at the break
 vinj  vinn vfb dc 0 ac {acv}
 iinj  0 vfb dc 0 ac {aci}
