@@ -19,10 +19,12 @@ xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58
 xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
 xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=65
 
-* nmos cascode bias, 0.3 V above vss
+* nmos cascode bias, 0.22 V above vss
+* lower than the top, because at ff and 105 C the p pair sits only 0.3 V
+* above 0.15 V of common mode
 xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb6  vcn   vcn   xcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=65
+xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=47
 
 * class-AB bias, nmos side
 * output device copy at 1/24 under a class-AB device copy, both at 10 uA
@@ -33,13 +35,13 @@ xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as
 * class-AB bias, pmos side
 xmb10 vabp  ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb11 vabp  vabp  xabp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * floating source bias, nmos side
 * mirror device copy at 10 uA under a floating source device copy
 xmb23 vfcn  vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmb24 vfcn  vfcn  xfcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=2 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
 
 * floating source bias, pmos side
 xmb26 vfcp  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

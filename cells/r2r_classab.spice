@@ -8,7 +8,7 @@
 .subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* W/L 24/2 (bottom 12/2) keeps the mirrors out of weak inversion, so their thermal noise
+* W/L 24/2 (bottom 16/2) keeps the mirrors out of weak inversion, so their thermal noise
 * stays below the input pairs'; lvt leaves the floating source about 0.2 V
 * at 1.71 V and -40 C
 xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
@@ -19,8 +19,8 @@ xm7   tl  vcp dnb  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.
 xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * bottom mirror, folds at the p pair drains
-xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=2 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * bottom cascodes
 xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -37,8 +37,10 @@ xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58
 xm16  gn  vabp gp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * output pair
-* 24 times the bias stack devices, about 240 uA quiescent
-xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=24 ad=13.92 as=15.08 pd=103 ps=111.5
+* 24 times the bias stack devices, about 250 uA quiescent. The pmos is at
+* L = 0.5 um so that its gate sits low enough for the right cascode to stay
+* saturated at ff, 105 C
+xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=78.32 ps=88.9
 xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
 
 * cascoded miller capacitors, 1.1 pF each
