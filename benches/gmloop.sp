@@ -39,7 +39,7 @@ let gmf_rref = gmf * rref
 let g0_us = 1e6 * 8 / (rref + 2 / gmf)
 print gmf_rref g0_us
 
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let vxr = real(v(vgate))
 let vxi = imag(v(vgate))
 let vyr = real(v(vint))
@@ -49,7 +49,7 @@ wrdata vinj.dat vxr vxi vyr vyi
 alterparam acv = 0
 alterparam aci = 1
 reset
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let ix = -i(vinj)
 let iy = 1 - ix
 let ixr = real(ix)

@@ -45,7 +45,7 @@ op
 let closed = v(out) / v(inp)
 print closed
 if abs(closed / gain_asked - 1) < 0.01
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let vxr = real(v(vinn))
   let vxi = imag(v(vinn))
   let vyr = real(v(vfb))
@@ -55,7 +55,7 @@ if abs(closed / gain_asked - 1) < 0.01
   alterparam acv = 0
   alterparam aci = 1
   reset
-  ac dec 20 1k 1g
+  ac dec 20 1 1g
   let ix = -i(vinj)
   let iy = 1 - ix
   let ixr = real(ix)

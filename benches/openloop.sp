@@ -39,7 +39,7 @@ iinj  0 vfb dc 0 ac {aci}
 .control
 set wr_singlescale
 set wr_vecnames
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let vxr = real(v(vinn))
 let vxi = imag(v(vinn))
 let vyr = real(v(vfb))
@@ -49,7 +49,7 @@ wrdata vinj.dat vxr vxi vyr vyi
 alterparam acv = 0
 alterparam aci = 1
 reset
-ac dec 20 1k 1g
+ac dec 20 1 1g
 let ix = -i(vinj)
 let iy = 1 - ix
 let ixr = real(ix)

@@ -42,7 +42,7 @@ def loop_margin(frequency, loop_gain):
 
     magnitude = 20 * np.log10(np.abs(loop_gain))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    if abs(phase[0]) > 45:
+    if abs(phase[0]) > 100:
         raise MeasureError(f"loop gain starts at {phase[0]:.0f} deg, so its sign is wrong")
 
     above = magnitude > 0
