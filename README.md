@@ -1,0 +1,92 @@
+# r2r_driver
+
+r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: full-size replicas of the input pairs are unbalanced by a centred dV, a degenerated comparator pair (T2) takes four times dV across R_ref, and their difference is integrated into the tail current of all four pairs.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices, and the gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
+
+## 1. Block diagram
+
+```
+ inp  ----+--> r2r_input ==(main drains)==> r2r_classab ------------------------+--> out
+          |    main pairs, replicas          summing stage, class-AB output      |   10 pF
+ vinn ----+    and their tails               Cc to the cascode nodes <-- out ----+
+          |        || replica drains                                             |
+          |        \/                                                            |
+          +<-- vctl_n/p -- r2r_gmloop <-- vsense (clamped, +-dV/2)               |
+                            dV chain, T2 + R_ref, integrator, V-to-I             |
+ vinn <-- feedback switches <-- feedback string 4 x 5 kOhm <---------------------+
+ vsense <-- sense switches <--- sense string 16 x 5 kOhm <-----------------------+
+                                ^ sel[2:0]              (both strings in r2r_fbnet)
+ clk, rst_n, gain[1:0] --> r2r_ctrl          ibias (10 uA) --> r2r_bias --> every bias line
+```
+
+## 2. Pins
+
+The macro r2r_driver has the following pins.
+
+| Pin       | Direction | Function |
+|-----------|-----------|----------|
+| vdd       | supply    | 1.71 to 1.89 V |
+| vss       | supply    | ground |
+| inp       | input     | signal, 0.15 to 1.65 V at gain 1, no DC input current |
+| out       | output    | 10 pF load, 0.15 to 1.65 V at gain 1 and 0.2 to 1.5 V at gains 2 and 4 |
+| ibias     | input     | 10 uA sourced into the pin, diode-connected nmos inside |
+| clk       | input     | ADC clock, up to 50 MHz |
+| rst_n     | input     | asynchronous reset, active low, selects gain 1; must be low before the first rising clk edge |
+| gain[1:0] | input     | 00 gain 1, 01 gain 2, 10 gain 4, 11 gain 1, sampled on the rising clk edge |
+
+A gain change takes two rising clk edges. The new feedback switch closes on the first and the old one opens on the second, so clk must not stop between them. Two closed switches would leave the gain near 1.
+
+## 3. Results
+
+The table below gives the worst figure of every row over the three corners (tt 1.8 V 27 C, ss_cold 1.71 V -40 C with high passives, ff_hot 1.89 V 105 C with low passives) and the common modes or gains that the row names. All figures are from the schematic netlists, in one run of `make test` (`signoff run signoff/r2r_driver.toml`) on the sources of this commit.
+
+| Row | Limit | Worst | Where | Status |
+|-----|-------|-------|-------|--------|
+| gm variation over 0.15 to 1.65 V | at most 10 % | 33.8 % | ff_hot (tt 12.7, ss_cold 16.4) | missed |
+| unity-gain bandwidth, 10 pF | at least 8 MHz | 11.3 MHz | ss_cold, 1.65 V | met |
+| phase margin at gain 1 | at least 55 deg | 68.1 deg | tt, 1.65 V | met |
+| settling to 1 mV, 0.5 V step | at most 400 ns | 204 ns | ff_hot, from 0.15 V | met |
+| input noise at 1 MHz | at most 30 nV/rtHz | 33.9 nV/rtHz | ff_hot, 0.15 V | missed |
+| offset sigma, 30 samples | at most 4 mV | 2.6 mV | tt, 0.15 V | met |
+| total power | at most 2 mW | 1.04 mW | tt, 0.15 V | met |
+| gm loop phase margin | at least 45 deg | 85.6 deg | ss_cold, 0.9 V | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 77.2 deg | ff_hot, gain 2 | met |
+| start-up after a 1 us supply ramp | at most 5 us | 1.13 us | ss_cold | met |
+| function at tt, gains 1, 2 and 4 | at most 10 mV | 0.89 mV | tt | met |
+| function at every corner | at most 10 mV | 19.5 mV | ff_hot, gain 4 at 0.05 V | missed |
+| model settling agreement | at most 15 % | none | | not built |
+| logic bench, setup and hold slack, route violations | | none | | not built |
+| gm variation at tt (stretch) | at most 5 % | 12.7 % | tt | missed |
+| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -53.1 dBc | tt | missed |
+| gm variation, 30 mismatch samples at tt (project, stretch) | at most 10 % | 21.0 % | tt | missed |
+
+Every missed row and every part not built yet stands in `signoff/pending` with its reason. The run prints that list.
+
+## 4. Commands
+
+The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+
+On a fresh machine, the main job (the whole driver with its logic at the typical corner, through `signoff sim`) is:
+
+```
+make sim
+```
+
+The tests (measurement code, then the whole sign-off run, which passes on SIGNOFF PASS or SIGNOFF OPEN only) are:
+
+```
+make test
+```
+
+## 5. Layout of the repository
+
+| Folder    | Contents |
+|-----------|----------|
+| cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver |
+| rtl/      | r2r_ctrl and its d_cosim shell |
+| benches/  | one ngspice deck a bench |
+| r2r/      | measurement code that turns bench records into figures |
+| tests/    | tests of the measurement code |
+| signoff/  | sign-off configuration, locked limits and the pending list |
+| doc/      | design review and design notes |
