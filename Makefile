@@ -44,7 +44,7 @@ signoff: rtl
 	@cat $(BUILD)/signoff.log
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eqx 'SIGNOFF (PASS|OPEN)'
+	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
 
 test: pytest signoff
 

@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * The logic is static in .noise, so the selects are driven at the gain-1
 * code. The figure includes the 1 kOhm source resistor. The gain from vsrc
-* to out is one, so the device summary reads as input-referred noise.
+* to out is one, so each device's output noise reads as input-referred.
 
 .include ../cells/r2r_driver.spice
 
@@ -22,11 +22,13 @@ xdut  vdd 0 inp out ibias sel2 sel1 sel0 vinn vinn vint vint r2r_analog
 cload out 0 10p
 
 .control
-* the summary lists every device's output noise at 1 MHz
 noise v(out) vsrc lin 1 1meg 1meg 1
 setplot noise1
 let en_nv = 1e9 * inoise_spectrum
 print en_nv
+
+* every noise source at 1 MHz, for the contributor list
+print all
 .endc
 
 .end

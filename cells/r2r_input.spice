@@ -13,17 +13,19 @@ xmna  dna inp  tn  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=1
 xmnb  dnb vinn tn  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * main pmos pair
-* well tied to the source, so the body effect does not narrow the overlap
-xmpa  dpa inp  tp  tp  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xmpb  dpb vinn tp  tp  sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* wells at vdd: the body effect lifts the sources at low common mode, which
+* keeps the pair saturated above the 0.22 V fold at ff, 105 C, and costs
+* little mid-rail, where the sources sit near vdd anyway
+xmpa  dpa inp  tp  vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmpb  dpb vinn tp  vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * replica nmos pair
 xrna  rna va   trn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xrnb  rnb vb   trn vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * replica pmos pair
-xrpa  rpa va   trp trp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xrpb  rpb vb   trp trp sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrpa  rpa va   trp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xrpb  rpb vb   trp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
 * tails
 * lvt, L = 1 um for output resistance and matching to the control diodes; W

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 
 import argparse
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -88,6 +90,23 @@ def startup(arguments):
     return {"t_start_us": max(times) * 1e6}
 
 
+def noise(arguments):
+    """The largest device contributions that the deck printed, as text."""
+    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.log
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"no log {path}: {error.strerror}") from None
+    parts = re.findall(r"(?m)^onoise\.(\S+?)\s*=\s*(\S+)$", text)
+    devices = {name: float(value) for name, value in parts if not re.search(r"\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dsg])$", name)}
+    if not devices:
+        raise measure.MeasureError(f"{arguments.log} lists no noise source")
+    total = math.sqrt(sum(value ** 2 for value in devices.values()))
+    for name, value in sorted(devices.items(), key=lambda item: -item[1])[:arguments.top]:
+        print(f"contributor {name:60s} {value * 1e9:7.2f} nV/rtHz {100 * value ** 2 / total ** 2:5.1f} %")
+    return {}
+
+
 def offset(arguments):
     time, value = read_record(arguments.record, ["time", arguments.node])
     final = measure.final_value(time, value, arguments.start, arguments.stop)
@@ -132,6 +151,11 @@ def main(argv=None):
     one.add_argument("--target", type=float, required=True)
     one.add_argument("--match", type=float, default=10e-3)
     one.set_defaults(run=startup)
+
+    one = commands.add_parser("noise")
+    one.add_argument("--log", default="run.log")
+    one.add_argument("--top", type=int, default=8)
+    one.set_defaults(run=noise)
 
     one = commands.add_parser("offset")
     one.add_argument("--record", default="offset.dat")

@@ -217,3 +217,19 @@ def test_settle_refuses_a_wrong_final_level(tmp_path, monkeypatch):
     arguments = ["settle", "--steps", "0.5e-6:2e-6"]
     assert post.main(arguments + ["--base", "0.65", "--offsets", "0.5"]) == 0
     assert post.main(arguments + ["--base", "0.65", "--offsets", "0.45"]) == 1
+
+
+def test_noise_contributors_ranked(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, "run.log", "onoise.m.xa.m1 = 3e-09\nonoise.m.xa.m1.id = 2.9e-09\nonoise.m.xb.m2 = 4e-09\n")
+    assert post.main(["noise", "--top", "2"]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert "m.xb.m2" in lines[0] and "64.0 %" in lines[0]
+    assert "m.xa.m1" in lines[1] and "36.0 %" in lines[1]
+
+
+def test_noise_without_sources_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(["noise"]) == 1
+    write(tmp_path, "run.log", "en_nv = 24\n")
+    assert post.main(["noise"]) == 1
