@@ -3,8 +3,8 @@
 * The blocks are wired here as in r2r_analog, with a 0 V source in each main
 * drain line. vinn follows vfb at DC through lbrk and takes the differential
 * half of the test signal through cbrk, so the common mode and with it the
-* gm loop stay still at the test frequency. out is held at AC ground, so the
-* summing stage loads the drains as in closed loop.
+* gm loop stay still at the test frequency. The summing stage sets the drain
+* voltages at DC and its fold nodes are held at AC ground.
 
 .include ../cells/r2r_driver.spice
 
@@ -50,7 +50,13 @@ cload   out    0 10p
 lbrk  vfb vinn 1g
 cbrk  vinn vneg 1
 vneg  vneg 0 dc 0 ac -0.5
-cacg  out 0 1
+
+* folds at AC ground, so each pair's drain current is its short-circuit
+* output at the summing stage's own DC levels
+cfdna dna_c 0 1
+cfdnb dnb_c 0 1
+cfdpa dpa_c 0 1
+cfdpb dpb_c 0 1
 
 .control
 let points = 31

@@ -12,11 +12,11 @@ xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pmos cascode bias
-* diode at the cascodes' current density, 0.3 V below vdd. The mirrors
-* need the 0.3 V to stay saturated at the clamped tail current, and the n
+* diode at the cascodes' current density, 0.33 V below vdd. The mirrors
+* need the 0.33 V to stay saturated at the clamped tail current, and the n
 * pair keeps 0.25 V of drain-source voltage at 1.65 V of common mode
 xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=65
 
 * nmos cascode bias, 0.22 V above vss
@@ -46,27 +46,30 @@ xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=2 nf=1 ad=1.798 as
 * floating source bias, pmos side
 xmb26 vfcp  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb27 vfcp  vfcp  xfcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=9.6 l=2 nf=2 ad=1.392 as=2.784 pd=10.58 ps=21.16
+xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34
 
 * comparator common mode, vdd / 2
 xrb13 vdd   vt2   vss sky130_fd_pr__res_high_po w=0.35 l=108
 xrb14 vt2   vss   vss sky130_fd_pr__res_high_po w=0.35 l=108
 
 * replica centre clamps
-* diodes that copy the clamp devices at 5 uA, 0.2 V off each rail
+* diodes five times the clamp devices at 5 uA, 0.2 V off each rail, so a
+* clamp conducts 1 uA at its level and little 50 mV inside it
 xmb15 vcl_lo vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb16 vcl_lo vcl_lo xlo vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmb16 vcl_lo vcl_lo xlo vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb16 xlo   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
 xmb17 vcl_hi ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb18 vcl_hi vcl_hi xhi vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb18 vcl_hi vcl_hi xhi vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=43
 
 * dV chain references, 2 uA at low density
 * the chain's sources and sinks copy these at 0.1 to 0.25 uA/um, deep in
-* weak inversion, so they stay saturated with 0.15 V across them
+* weak inversion, so they stay saturated with 0.15 V across them. The sink
+* reference is fed by a copy of the chain source, so that sink and source
+* carry the same current and nothing is left to shift the chain centre.
 xmb19 vbp_dv ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xmb20 vbp_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xmb21 vbn_dv vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xmb21 vbn_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
 xmb22 vbn_dv vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * wire loads (estimates)

@@ -8,15 +8,16 @@
 .subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* W/L 24/2 (bottom 16/2) keeps the mirrors out of weak inversion, so their thermal noise
+* W/L 48/2 (bottom 16/2) keeps the mirrors out of weak inversion, so their thermal noise
 * stays below the input pairs'; lvt leaves the floating source about 0.2 V
 * at 1.71 V and -40 C
-xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 
 * top cascodes
-xm7   tl  vcp dnb  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* W = 20 um keeps them saturated under the output pmos gate at ff, 105 C
+xm7   tl  vcp dnb  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * bottom mirror, folds at the p pair drains
 xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -26,7 +26,7 @@ xbuf_sel2_p  sel2_buf       sel2_bar  vdd            vdd  sky130_fd_pr__pfet_01v
 * ----------------------------------------------------------- feedback string
 
 * Each 5 kOhm unit is two 2.5 kOhm segments for common-centroid placement.
-* w 2.85 um keeps the quarter-tap mismatch near 0.18 % sigma, half that of
+* w 2.85 um keeps the quarter-tap mismatch near 0.16 % sigma, half that of
 * 1.41 um, at a quarter of the area and capacitance of 5.73 um.
 xrfb1        fb_1           vss            vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrfb2        fb_quarter     fb_1           vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
@@ -93,7 +93,7 @@ xrsn32       out            sense_31       vss  sky130_fd_pr__res_high_po  w=2.8
 
 * ------------------------------------------------------------ sense switches
 
-* gain 1, LVT for the mid-rail gap, 2 kOhm worst
+* gain 1, LVT for the mid-rail gap, 2.2 kOhm worst
 xsn1_n       vsense         sel0_buf  out            vss  sky130_fd_pr__nfet_01v8_lvt  w=2    l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58  ps=4.58
 xsn1_p       vsense         sel0_bar  out            vdd  sky130_fd_pr__pfet_01v8_lvt  w=12   l=0.35 nf=4  ad=1.74   as=2.61   pd=13.16 ps=19.74
 

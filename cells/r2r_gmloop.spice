@@ -51,10 +51,10 @@ xq10  s2m   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 p
 * cascodes and floating source as in the main summing stage, so the
 * replica drains sit at the main drains' voltages; top mirror twice as
 * wide because it also carries T2
-xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-xq13  rtl   vcp   rna vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xq14  vint  vcp   rnb vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=16 ad=13.92 as=15.66 pd=100.6 ps=113.2
+xq13  rtl   vcp   rna vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xq14  vint  vcp   rnb vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xq15  rpa   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xq16  rpb   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xq17  rbl   vcn   rpa vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
