@@ -12,8 +12,8 @@ xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pmos cascode bias
-* diode at the cascodes' current density, 0.33 V below vdd. The mirrors
-* need the 0.33 V to stay saturated at the clamped tail current, and the n
+* diode at the cascodes' current density, 0.3 V below vdd. The mirrors
+* need the 0.3 V to stay saturated at a rail's tail current, and the n
 * pair keeps 0.25 V of drain-source voltage at 1.65 V of common mode
 xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -8,9 +8,8 @@
 .subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* W/L 48/2 (bottom 16/2) keeps the mirrors out of weak inversion, so their thermal noise
-* stays below the input pairs'; lvt leaves the floating source about 0.2 V
-* at 1.71 V and -40 C
+* W/L 48/2 (bottom 16/2) keeps the mirrors out of weak inversion, which
+* holds down their thermal noise, and saturated with 0.3 V at ff, 105 C
 xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 

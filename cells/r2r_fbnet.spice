@@ -1,5 +1,5 @@
 * ---------------------------------------------------------------------------
-* r2r_fbnet.spice  gain-setting strings and switches
+* r2r_fbnet.spice  gain strings and switches, written by r2r_fbnet.py
 * ---------------------------------------------------------------------------
 
 .subckt r2r_fbnet vdd vss out vinn vsense sel2 sel1 sel0

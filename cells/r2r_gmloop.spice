@@ -39,8 +39,9 @@ xr10  c6    t2m   vss sky130_fd_pr__res_high_po w=1.41 l=37
 xq6   t2m   vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * comparator pair T2 with R_ref
-* 20 uA a device for gm_f near 0.45 mS; its plus side folds into the
-* right branch, so it subtracts from the replica's current
+* 10 uA a device, gm_f R_ref near 7. T2's current also runs through the
+* replica's top mirror, and less of it leaves less mirror error there. Its
+* plus side folds into the right branch, so it subtracts from the replica
 xq7   rnb   t2p   s2p vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xq8   rna   t2m   s2m vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 xrref s2p   s2m   vss sky130_fd_pr__res_high_po w=1.41 l=95
@@ -66,8 +67,9 @@ xq20  rbl   vfcp  rtl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=
 xcint vint  vdd   sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * V-to-I with clamp and floor
-* xq21 limits the control current to about 28 uA (2.5x mid-rail) and xq23
-* adds a 1.1 uA floor (0.1x), so the integrator can never park the tails off
+* xq21 limits the control current to about 56 uA, twice the 29 uA that a
+* lone pair takes at a rail, and xq23 adds a 1.1 uA floor (0.1x mid-rail),
+* so the integrator can never park the tails off
 xq21  xs    vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.8 l=2 nf=4 ad=6.496 as=9.744 pd=46.36 ps=69.54
 xr21  xs    xv    vss sky130_fd_pr__res_high_po w=1.41 l=21
 xq22  vctl_n vgate xv vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58

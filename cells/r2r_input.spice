@@ -7,8 +7,8 @@
 .subckt r2r_input vdd vss inp vinn va vb vctl_n vctl_p dna dnb dpa dpb rna rnb rpa rpb
 
 * main nmos pair
-* W/L 40/0.5 keeps 5 to 15 uA a device in weak inversion, so gm tracks
-* the tail current almost linearly over the 2.5x tail range
+* W/L 80/0.5 keeps 5 to 15 uA a device near weak inversion, so gm tracks
+* the tail current almost linearly from 10 uA mid-rail to 29 uA at a rail
 xmna  dna inp  tn  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xmnb  dnb vinn tn  vss sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 
@@ -29,7 +29,7 @@ xrpb  rpb vb   trp vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=16 ad=11.6 as=1
 
 * tails
 * lvt, L = 1 um for output resistance and matching to the control diodes; W
-* keeps the saturation voltage near 0.15 V at the 2.5x clamp (about 30 uA)
+* keeps the saturation voltage near 0.15 V at the 29 uA of a lone pair
 xmtn  tn  vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xrtn  trn vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmtp  tp  vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

@@ -1,0 +1,155 @@
+# ---------------------------------------------------------------------------
+# r2r_fbnet.py  writes r2r_fbnet.spice, the gain network
+# ---------------------------------------------------------------------------
+# The strings are 8 and 32 equal segments and the switches six alike
+# transmission gates, so the netlist is typed out from the sizes below.
+# Run it after any change here: python3 cells/r2r_fbnet.py
+
+import sys
+from pathlib import Path
+
+SIZES = {
+    'fb1': ('nfet_01v8_lvt', 12, 6, 0.15, 'pfet_01v8_lvt', 48, 16, 0.35),
+    'fb2': ('nfet_01v8_lvt', 12, 6, 0.15, 'pfet_01v8_lvt', 24, 8, 0.35),
+    'fb4': ('nfet_01v8', 4, 1, 0.15, 'pfet_01v8', 1, 1, 0.15),
+    'sn1': ('nfet_01v8_lvt', 2, 1, 0.15, 'pfet_01v8_lvt', 12, 4, 0.35),
+    'sn2': ('nfet_01v8_lvt', 4, 1, 0.15, 'pfet_01v8_lvt', 8, 4, 0.35),
+    'sn4': ('nfet_01v8', 1, 1, 0.15, 'pfet_01v8', 1, 1, 0.15),
+    'drv': ('nfet_01v8', 0.65, 1, 0.15, 'pfet_01v8', 1.3, 1, 0.15),
+}
+
+NOTES = {
+    'drv': [
+        'sel*_bar drives the PMOS gates, sel*_buf the NMOS gates',
+        '0.65/1.3 um settles the 0.2 pF gain 1 gate load in under 1 ns at ss',
+    ],
+    'string': [
+        'Each 5 kOhm unit is two 2.5 kOhm segments for common-centroid placement.',
+        'w 2.85 um keeps the quarter-tap mismatch near 0.16 % sigma, half that of',
+        '1.41 um, at a quarter of the area and capacitance of 5.73 um.',
+    ],
+    'sense_string': [
+        'same unit, taps 4 and 8 units up',
+    ],
+    'fb1': [
+        'gain 1',
+        'LVT on both sides because standard-Vt devices leave a mid-rail gap at',
+        'ss 1.71 V -40 C (2.4 kOhm even at 40/80 um). Under 400 Ohm at every corner.',
+    ],
+    'fb2': [
+        'gain 2',
+        'LVT because the tap reaches 0.83 V, PMOS at half the gain 1 width',
+    ],
+    'fb4': [
+        'gain 4',
+        'the tap stays below 0.42 V, so the NMOS carries the current',
+    ],
+    'sn1': [
+        'gain 1, LVT for the mid-rail gap, 2.2 kOhm worst',
+    ],
+    'sn2': [
+        'gain 2, LVT, 1.4 kOhm worst',
+    ],
+    'sn4': [
+        'gain 4, 1.5 kOhm worst',
+    ],
+    'wire': [
+        'wire load estimates, replace after extraction',
+    ],
+}
+
+RW, RL = 2.85, 20.7
+RULE = "* " + "-" * 75
+
+def geo(w, nf, l):
+    wf = w / nf
+    nd = (nf + 1) // 2
+    ns = (nf + 2) // 2
+    g = lambda x: f"{x:.4g}"
+    parts = [f"w={g(w)}", f"l={l:g}", f"nf={nf}", f"ad={g(nd*wf*0.29)}", f"as={g(ns*wf*0.29)}",
+             f"pd={g(2*nd*(wf+0.29))}", f"ps={g(2*ns*(wf+0.29))}"]
+    widths = [7, 7, 6, 10, 10, 9, 0]
+    return "".join(p.ljust(n) for p, n in zip(parts, widths)).rstrip()
+
+def mos(name, d, g, s, b, model, w, nf, l):
+    return f"{name:<12} {d:<14} {g:<9} {s:<14} {b:<4} sky130_fd_pr__{model:<14} {geo(w, nf, l)}"
+
+def title(text):
+    return "* " + "-" * (74 - len(text)) + " " + text
+
+out = []
+o = out.append
+o(RULE)
+o("* r2r_fbnet.spice  gain strings and switches, written by r2r_fbnet.py")
+o(RULE)
+o("")
+o(".subckt r2r_fbnet vdd vss out vinn vsense sel2 sel1 sel0")
+o("")
+o(title("select drivers"))
+o("")
+for line in NOTES.get("drv", []):
+    o("* " + line)
+n, wn, nfn, ln, p, wp, nfp, lp = SIZES["drv"]
+for sel in ("sel0", "sel1", "sel2"):
+    o(mos(f"xinv_{sel}_n", f"{sel}_bar", sel, "vss", "vss", n, wn, nfn, ln))
+    o(mos(f"xinv_{sel}_p", f"{sel}_bar", sel, "vdd", "vdd", p, wp, nfp, lp))
+    o(mos(f"xbuf_{sel}_n", f"{sel}_buf", f"{sel}_bar", "vss", "vss", n, wn, nfn, ln))
+    o(mos(f"xbuf_{sel}_p", f"{sel}_buf", f"{sel}_bar", "vdd", "vdd", p, wp, nfp, lp))
+    o("")
+
+def res(name, a, b):
+    return f"{name:<12} {a:<14} {b:<14} vss  sky130_fd_pr__res_high_po  w={RW}  l={RL}"
+
+o(title("feedback string"))
+o("")
+for line in NOTES.get("string", []):
+    o("* " + line)
+fb = {0: "vss", 2: "fb_quarter", 4: "fb_half", 8: "out"}
+for k in range(8):
+    a = fb.get(k + 1, f"fb_{k+1}")
+    b = fb.get(k, f"fb_{k}")
+    o(res(f"xrfb{k+1}", a, b))
+o("")
+
+o(title("feedback switches"))
+o("")
+for key, sel, node in (("fb1", "sel0", "out"), ("fb2", "sel1", "fb_half"), ("fb4", "sel2", "fb_quarter")):
+    n, wn, nfn, ln, p, wp, nfp, lp = SIZES[key]
+    for line in NOTES.get(key, []):
+        o("* " + line)
+    o(mos(f"x{key}_n", "vinn", f"{sel}_buf", node, "vss", n, wn, nfn, ln))
+    o(mos(f"x{key}_p", "vinn", f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+    o("")
+
+o(title("sense string"))
+o("")
+for line in NOTES.get("sense_string", []):
+    o("* " + line)
+sn = {0: "vss", 8: "sense_quarter", 16: "sense_half", 32: "out"}
+for k in range(32):
+    a = sn.get(k + 1, f"sense_{k+1}")
+    b = sn.get(k, f"sense_{k}")
+    o(res(f"xrsn{k+1}", a, b))
+o("")
+
+o(title("sense switches"))
+o("")
+for key, sel, node in (("sn1", "sel0", "out"), ("sn2", "sel1", "sense_half"), ("sn4", "sel2", "sense_quarter")):
+    n, wn, nfn, ln, p, wp, nfp, lp = SIZES[key]
+    for line in NOTES.get(key, []):
+        o("* " + line)
+    o(mos(f"x{key}_n", "vsense", f"{sel}_buf", node, "vss", n, wn, nfn, ln))
+    o(mos(f"x{key}_p", "vsense", f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+    o("")
+
+o(title("wire loads"))
+o("")
+for line in NOTES.get("wire", []):
+    o("* " + line)
+for node, c in (("out", "20f"), ("vinn", "10f"), ("vsense", "10f"), ("fb_half", "5f"),
+                ("fb_quarter", "5f"), ("sense_half", "5f"), ("sense_quarter", "5f")):
+    o(f"{'cw_' + node:<17} {node:<14} vss  {c:>4}")
+o("")
+o(".ends r2r_fbnet")
+target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
+target.write_text("\n".join(out) + "\n")

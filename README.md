@@ -43,25 +43,25 @@ The table below gives the worst figure of every row over the three corners (tt 1
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| gm variation over 0.15 to 1.65 V | at most 10 % | 33.8 % | ff_hot (tt 12.7, ss_cold 16.4) | missed |
+| gm variation over 0.15 to 1.65 V | at most 10 % | 6.9 % | ss_cold (tt 4.9, ff_hot 4.5) | met |
 | unity-gain bandwidth, 10 pF | at least 8 MHz | 11.3 MHz | ss_cold, 1.65 V | met |
-| phase margin at gain 1 | at least 55 deg | 68.1 deg | tt, 1.65 V | met |
-| settling to 1 mV, 0.5 V step | at most 400 ns | 204 ns | ff_hot, from 0.15 V | met |
-| input noise at 1 MHz | at most 30 nV/rtHz | 33.9 nV/rtHz | ff_hot, 0.15 V | missed |
-| offset sigma, 30 samples | at most 4 mV | 2.6 mV | tt, 0.15 V | met |
-| total power | at most 2 mW | 1.04 mW | tt, 0.15 V | met |
-| gm loop phase margin | at least 45 deg | 85.6 deg | ss_cold, 0.9 V | met |
-| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 77.2 deg | ff_hot, gain 2 | met |
-| start-up after a 1 us supply ramp | at most 5 us | 1.13 us | ss_cold | met |
-| function at tt, gains 1, 2 and 4 | at most 10 mV | 0.89 mV | tt | met |
-| function at every corner | at most 10 mV | 19.5 mV | ff_hot, gain 4 at 0.05 V | missed |
+| phase margin at gain 1 | at least 55 deg | 65.9 deg | tt, 1.65 V | met |
+| settling to 1 mV, 0.5 V step | at most 400 ns | 148 ns | ss_cold, from 0.15 V | met |
+| input noise at 1 MHz | at most 30 nV/rtHz | 28.1 nV/rtHz | ff_hot, 1.65 V | met |
+| offset sigma, 30 samples | at most 4 mV | 2.56 mV | tt, 0.15 V | met |
+| total power | at most 2 mW | 1.02 mW | tt, 0.15 V | met |
+| gm loop phase margin | at least 45 deg | 86.0 deg | tt, 0.9 V | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 75.7 deg | ff_hot, gain 2 | met |
+| start-up after a 1 us supply ramp | at most 5 us | 1.18 us | ss_cold | met |
+| function at tt, gains 1, 2 and 4 | at most 10 mV | 0.33 mV | tt | met |
+| function at every corner | at most 10 mV | 1.87 mV | ff_hot | met |
 | model settling agreement | at most 15 % | none | | not built |
 | logic bench, setup and hold slack, route violations | | none | | not built |
-| gm variation at tt (stretch) | at most 5 % | 12.7 % | tt | missed |
-| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -53.1 dBc | tt | missed |
-| gm variation, 30 mismatch samples at tt (project, stretch) | at most 10 % | 21.0 % | tt | missed |
+| gm variation at tt (stretch) | at most 5 % | 4.9 % | tt | met |
+| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -53.0 dBc | tt | missed |
+| gm variation, 30 mismatch samples at tt (project, stretch) | at most 10 % | 19.8 % | tt, 9 of 30 samples above 10 % | missed |
 
-Every missed row and every part not built yet stands in `signoff/pending` with its reason. The run prints that list.
+Every missed row and every part not built yet stands in `signoff/pending` with its reason, and the test command prints that list. Until the model, the logic bench and flow, the layouts and the planted faults exist, the verdict is SIGNOFF OPEN.
 
 ## 4. Commands
 
