@@ -39,13 +39,31 @@ At gain 2 with out at 0.85 V (inp 0.425 V, in the crossover) the double injectio
 
 At gain 2 and tt, the same deck was run once with the break driven by an ideal source through 1 F and fed back at DC through 1 GH. The plain break read 8.16 MHz and 83.1 deg, the double injection 8.13 MHz and 79.8 deg. The plain break reads 3.3 deg high here, much less than the 21 to 24 deg of the plan's estimate; the tap capacitance behind the difference was not measured.
 
-8. Attempts at the gm variation limit
+8. P pair starved at low common mode, ff, 105 C
+==============================================
+
+At ff_hot with inp at 0.05 V (gain 4, out at 0.2 V) the p pair had 51 mV across it, well inside triode, because its source sat only 0.24 V above the gate and the nmos fold sits at 0.22 V. The gain-4 error reached 19.5 mV and the noise at 0.15 V 33.9 nV/rtHz. The p pair wells (main and replica) were moved from the sources to vdd. The body effect lifts the sources most where the common mode is lowest and costs little mid-rail, where the sources sit near vdd anyway. The top mirror was then found in triode at ff_hot (0.27 V across it against a 0.33 V saturation voltage) and the right cascode too (0.22 V against 0.25 V), so the top mirrors were doubled to 48/2 and the top cascodes to 20/0.5, with their bias copies. In the ``signoff run`` after these changes the gain-4 error at ff_hot was 1.9 mV and the noise 28.1 nV/rtHz.
+
+9. dV chain off centre
+======================
+
+At ss_cold the replica centre sat 14 mV below vsense at 0.9 V and 57 mV below at 1.5 V. The chain's sink reference was fed from the 10 uA mirror and its source reference from a 2 uA copy of ibias, so at the cold corner the two differed by 0.7 uA, which flowed through the 20 kOhm to vsense. The soft clamps added the rest near the top. The sink reference is now fed by a copy of the chain source, and the clamp reference diodes are five times the clamp devices, so a clamp conducts 1 uA at its level. The centre then sat within 3 mV of vsense at 0.9 V.
+
+10. gm_sweep reading half the pair gm
 =====================================
 
-The row is still missed. The attempts so far, each a gm_sweep run at tt:
+With out held at AC ground, the gm_sweep bench read 138 uS at ss_cold and 1.5 V, where only the n pair conducts and the n device's own gm at the operating point is 236 uS. The output node's AC ground left the gain node unloaded, so the gain node and the right fold node swung, the pair's drain currents went out of balance and the tail node moved by 0.21 V per volt of input. The bench now holds the four fold nodes at AC ground behind the 0 V sources, so it reads the pairs' short-circuit transconductance at the operating point that the summing stage sets, which is the gm that sets the bandwidth. At the same point it now reads 235 uS. The variation at ss_cold fell from 18.0 % to 6.9 %, and the figures at the other corners also changed (tt 10.6 to 4.9 %, ff_hot 6.0 to 4.5 %). The attempts below were judged with the first form of the bench.
+
+11. Attempts at the gm variation limit
+======================================
+
+The row is met in the ``signoff run`` of the final sources (4.9 % at tt, 6.9 % at ss_cold, 4.5 % at ff_hot). The attempts that led there, each a gm_sweep run at tt (or as noted) with the first form of the bench:
 
 1. First full circuit, W = 40 um pairs and a 28 uA clamp: 27 %, with the loop railed below 0.35 V.
 2. Pairs at W = 80 um, clamp raised, weak-inversion dV chain: 10.4 %, then 8.8 % with T2 at 10 uA a device, which cut the currents through the replica's top mirror.
-3. Mirrors out of weak inversion for noise, with the floating-source stacks: 10.8 %, and 12.7 % after the nmos fold bias was lowered for ff_hot, where the figure is 33.8 %.
+3. Mirrors out of weak inversion for noise, with the floating-source stacks: 10.8 %, 12.7 % after the nmos fold bias was lowered for ff_hot, then 8.7 % at tt, 12.6 % at ss_cold and 15.0 % at ff_hot with the p wells at vdd, and 10.6, 18.0 and 6.0 % with the balanced dV chain and the wider top devices of notes 8 and 9.
 
-What remains is set at the low end, where the main pair sits below the replica's clamped centre and at ff, 105 C the n replica still conducts at 0.2 V, and by the replica mirror error, which moves with the tail currents. The next attempts are a clamp level that follows the kit's threshold and a replica fold whose mirror carries only the replica and T2 differences.
+12. Mismatch
+============
+
+The project's stretch row over 30 mismatch samples at tt reads 3.0 to 19.8 %, with 9 samples above 10 %. This is the replica offset of the design review's second finding. It stays open.

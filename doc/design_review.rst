@@ -20,12 +20,12 @@ The plan was reviewed against the specification before design work, by worked ca
      - Replica gates at vsense and vsense - dV sit dV/2 below the main pairs, so in each crossover the loop holds gm off by the local slope (8 to 11.6 % at 30 mV).
      - high
      - dV chain centred on the sense node, a gates at vc + dV/2 and b gates at vc - dV/2.
-     - gm_sweep at tt and ss_cold (12.7 and 16.4 %, still missed, see the design notes)
+     - gm_sweep at tt and ss_cold (4.9 and 6.9 %)
    * - 2
      - Replica offset enters gm as (Vos_n - Vos_p) / dV, 5 to 7 % sigma, which no nominal corner shows.
      - high
      - Project stretch row over 30 mismatch samples at tt; chopping is left for the mismatch work.
-     - gm_variation_mismatch (10.8 to 21.0 % over 30 samples, missed)
+     - gm_variation_mismatch (3.0 to 19.8 % over 30 samples, 9 above 10 %, open)
    * - 3
      - I_dv drawn from the feedback tap moves out by tens of mV at gain 4 and starves at 0.15 V.
      - high
@@ -35,12 +35,12 @@ The plan was reviewed against the specification before design work, by worked ca
      - T2 with a small R_ref needs 150 uA or more for gm_f R_ref of 10, and the G0 formula was off by two.
      - high
      - T2 takes 4 dV across R_ref near 22 kOhm, G0 = 8 / (R_ref + 2/gm_f).
-     - gmloop prints gm_f R_ref (7.0 at tt) and G0 (281 uS at tt); power
+     - gmloop prints gm_f R_ref (6.8 at tt) and G0 (279 uS at tt); power
    * - 5
      - Replica folds and T2 missing from the power budget.
      - medium
      - Both counted, output at 250 uA.
-     - power (1.04 mW at tt, worst common mode)
+     - power (1.02 mW at tt, worst common mode)
    * - 6
      - A plain break at vinn drops the tap pole and reads the gain-2 margin 21 to 24 deg high.
      - high
@@ -50,7 +50,7 @@ The plan was reviewed against the specification before design work, by worked ca
      - Replica gates on the feedback tap put about 3 pF there and leave 46 deg at gain 2.
      - medium
      - Replica on the sense string, so the tap carries only vinn.
-     - loopgain at gain 2 (77.2 deg worst, ff_hot)
+     - loopgain at gain 2 (75.7 deg worst, ff_hot)
    * - 8
      - With out at 1.65 V on 1.71 V the output stage keeps a gain near 2, so gain 4 at full scale errs by about 13 mV.
      - medium
@@ -60,7 +60,7 @@ The plan was reviewed against the specification before design work, by worked ca
      - Folds at 4 x 20 uA make 53 nV/rtHz and 5 mV of offset at 0.15 V.
      - high
      - Tail clamp, folds kept out of weak inversion, their terms in the noise and offset budgets.
-     - noise with its device summary, every corner (33.9 nV/rtHz at ff_hot, missed); offset at 0.15 V (2.6 mV)
+     - noise with its largest contributors, every corner (28.1 nV/rtHz worst, ff_hot); offset at 0.15 V (2.6 mV sigma)
    * - 10
      - Only the b gates behind R_dv, so a common-mode step moves dV and throws the tails to the floor or to 4x.
      - high
@@ -89,13 +89,13 @@ A second reading of the plan and the specification gave four more cases. Each is
    * - 12
      - Replica offset alone gives 6 % sigma at 1.5 mV and dV = 35 mV, so a mismatch run misses 10 % with high probability, and a chopper from clk/2 cannot average a loop that settles in 150 ns.
      - high
-     - Held. The mismatch row is printed in every run; device area for 0.5 mV would put several pF on vinn through the full-size replica rule, so the case stays open.
-     - gm_variation_mismatch (30 of 30 samples above 10 %)
+     - Held. The mismatch row is printed in every run. Device area for 0.5 mV a type (about 950 um2 a p device) would put several pF on inp and vinn, because the replica must stay a full-size copy of the main pairs, so the case stays open.
+     - gm_variation_mismatch (9 of 30 samples above 10 %)
    * - 13
      - AC decks linearise about the reset state, so the gain-2 and gain-4 margin rows would measure gain 1.
      - high
      - loopgain drives sel[2:0] at the one-hot code and writes no record unless out / inp equals the gain.
-     - loopgain (closed-loop gain printed, 2.005 and 4.015 at tt)
+     - loopgain (closed-loop gain printed, 2.000 and 3.999 at tt)
    * - 14
      - Start-up from a stuck output or a loop parked at its floor still reads a short time, because the final value is the run's own.
      - high
