@@ -100,47 +100,32 @@ for sel in ("sel0", "sel1", "sel2"):
 def res(name, a, b):
     return f"{name:<12} {a:<14} {b:<14} vss  sky130_fd_pr__res_high_po  w={RW}  l={RL}"
 
-o(title("feedback string"))
-o("")
-for line in NOTES.get("string", []):
-    o("* " + line)
-fb = {0: "vss", 2: "fb_quarter", 4: "fb_half", 8: "out"}
-for k in range(8):
-    a = fb.get(k + 1, f"fb_{k+1}")
-    b = fb.get(k, f"fb_{k}")
-    o(res(f"xrfb{k+1}", a, b))
-o("")
-
-o(title("feedback switches"))
-o("")
-for key, sel, node in (("fb1", "sel0", "out"), ("fb2", "sel1", "fb_half"), ("fb4", "sel2", "fb_quarter")):
-    n, wn, nfn, ln, p, wp, nfp, lp = SIZES[key]
-    for line in NOTES.get(key, []):
+def string(heading, note, prefix, units, taps):
+    o(title(heading))
+    o("")
+    for line in NOTES.get(note, []):
         o("* " + line)
-    o(mos(f"x{key}_n", "vinn", f"{sel}_buf", node, "vss", n, wn, nfn, ln))
-    o(mos(f"x{key}_p", "vinn", f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+    for k in range(units):
+        o(res(f"xr{prefix}{k+1}", taps.get(k + 1, f"{taps['stem']}_{k+1}"), taps.get(k, f"{taps['stem']}_{k}")))
     o("")
 
-o(title("sense string"))
-o("")
-for line in NOTES.get("sense_string", []):
-    o("* " + line)
-sn = {0: "vss", 8: "sense_quarter", 16: "sense_half", 32: "out"}
-for k in range(32):
-    a = sn.get(k + 1, f"sense_{k+1}")
-    b = sn.get(k, f"sense_{k}")
-    o(res(f"xrsn{k+1}", a, b))
-o("")
 
-o(title("sense switches"))
-o("")
-for key, sel, node in (("sn1", "sel0", "out"), ("sn2", "sel1", "sense_half"), ("sn4", "sel2", "sense_quarter")):
-    n, wn, nfn, ln, p, wp, nfp, lp = SIZES[key]
-    for line in NOTES.get(key, []):
-        o("* " + line)
-    o(mos(f"x{key}_n", "vsense", f"{sel}_buf", node, "vss", n, wn, nfn, ln))
-    o(mos(f"x{key}_p", "vsense", f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+def switches(heading, common, table):
+    o(title(heading))
     o("")
+    for key, sel, node in table:
+        n, wn, nfn, ln, p, wp, nfp, lp = SIZES[key]
+        for line in NOTES.get(key, []):
+            o("* " + line)
+        o(mos(f"x{key}_n", common, f"{sel}_buf", node, "vss", n, wn, nfn, ln))
+        o(mos(f"x{key}_p", common, f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+        o("")
+
+
+string("feedback string", "string", "fb", 8, {"stem": "fb", 0: "vss", 2: "fb_quarter", 4: "fb_half", 8: "out"})
+switches("feedback switches", "vinn", (("fb1", "sel0", "out"), ("fb2", "sel1", "fb_half"), ("fb4", "sel2", "fb_quarter")))
+string("sense string", "sense_string", "sn", 32, {"stem": "sense", 0: "vss", 8: "sense_quarter", 16: "sense_half", 32: "out"})
+switches("sense switches", "vsense", (("sn1", "sel0", "out"), ("sn2", "sel1", "sense_half"), ("sn4", "sel2", "sense_quarter")))
 
 o(title("wire loads"))
 o("")
