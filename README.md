@@ -2,7 +2,7 @@
 
 r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: full-size replicas of the input pairs are unbalanced by a centred dV, a degenerated comparator pair (T2) takes four times dV across R_ref, and their difference is integrated into the tail current of all four pairs.
 
-Every block is a hand-written SPICE subcircuit on the kit's devices, and the gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
 
 ## 1. Block diagram
 
@@ -83,7 +83,7 @@ make test
 
 | Folder    | Contents |
 |-----------|----------|
-| cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver |
+| cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver; r2r_fbnet.spice is written by r2r_fbnet.py |
 | rtl/      | r2r_ctrl and its d_cosim shell |
 | benches/  | one ngspice deck a bench |
 | r2r/      | measurement code that turns bench records into figures |
