@@ -37,7 +37,7 @@ At gain 2 with out at 0.85 V (inp 0.425 V, in the crossover) the double injectio
 7. Double injection against a plain break
 =========================================
 
-At gain 2 and tt, the same deck was run once with the break driven by an ideal source through 1 F and fed back at DC through 1 GH. The plain break read 8.16 MHz and 83.1 deg, the double injection 8.13 MHz and 79.8 deg. The plain break reads 3.3 deg high here, much less than the 21 to 24 deg of the plan's estimate; the tap capacitance behind the difference was not measured.
+At gain 2 and tt, on the circuit as it stood before notes 8 to 10, the loopgain deck was run once with the break driven by an ideal source through 1 F and fed back at DC through 1 GH. The plain break read 8.16 MHz and 83.1 deg, the double injection 8.13 MHz and 79.8 deg. The plain break reads 3.3 deg high here, much less than the 21 to 24 deg of the plan's estimate; the tap capacitance behind the difference was not measured.
 
 8. P pair starved at low common mode, ff, 105 C
 ==============================================

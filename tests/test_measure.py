@@ -233,3 +233,23 @@ def test_noise_without_sources_fails(tmp_path, monkeypatch):
     assert post.main(["noise"]) == 1
     write(tmp_path, "run.log", "en_nv = 24\n")
     assert post.main(["noise"]) == 1
+
+
+def two_steps(first_tau, second_tau):
+    time = np.linspace(0, 3.5e-6, 14001)
+    up = 0.5 * (1 - np.exp(-np.clip(time - 0.5e-6, 0, None) / first_tau))
+    down = 0.5 * np.exp(-np.clip(time - 2e-6, 0, None) / second_tau)
+    value = 0.65 + np.where(time < 2e-6, up, down)
+    return time, value
+
+
+def test_settle_takes_the_slower_step_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    expected = 40e-9 * math.log(0.5 / 1e-3) * 1e9
+    for taus in ((20e-9, 40e-9), (40e-9, 20e-9)):
+        time, value = two_steps(*taus)
+        rows = "\n".join(f" {t:.9e}  {v:.9e}" for t, v in zip(time, value))
+        write(tmp_path, "settle.dat", " time  v(out)\n" + rows + "\n")
+        assert post.main(["settle", "--steps", "0.5e-6:2e-6,2e-6:3.5e-6", "--base", "0.65", "--offsets", "0.5,0"]) == 0
+        figure = float(capsys.readouterr().out.split("=")[1])
+        assert figure == pytest.approx(expected, rel=0.01)
