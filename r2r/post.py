@@ -14,13 +14,18 @@ import numpy as np
 from r2r import measure
 
 
-def read_record(name, columns):
-    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+def read_text(name):
+    """A file that the deck wrote in its run folder."""
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
     try:
-        lines = path.read_text().split("\n")
+        return path.read_text()
     except OSError as error:
         raise measure.MeasureError(f"no record {path}: {error.strerror}") from None
+
+
+def read_record(name, columns):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames)."""
+    lines = read_text(name).split("\n")
     header = lines[0].split()
     missing = [column for column in columns if column not in header]
     if missing:
@@ -60,7 +65,7 @@ def loop(arguments):
     if len(frequency) != len(frequency_i) or np.any(frequency != frequency_i):
         raise measure.MeasureError("the two injections were run on different frequencies")
     ugb, margin = measure.loop_margin(frequency, measure.double_injection(vx, vy, ix, iy))
-    return {f"{arguments.prefix}ugb_mhz": ugb / 1e6, f"{arguments.prefix}pm_deg": margin}
+    return {"ugb_mhz": ugb / 1e6, "pm_deg": margin}
 
 
 def settle(arguments):
@@ -92,12 +97,7 @@ def startup(arguments):
 
 def noise(arguments):
     """The largest device contributions that the deck printed, as text."""
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / arguments.log
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise measure.MeasureError(f"no log {path}: {error.strerror}") from None
-    parts = re.findall(r"(?m)^onoise\.(\S+?)\s*=\s*(\S+)$", text)
+    parts = re.findall(r"(?m)^onoise\.(\S+?)\s*=\s*(\S+)$", read_text(arguments.log))
     devices = {name: float(value) for name, value in parts if not re.search(r"\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dsg])$", name)}
     if not devices:
         raise measure.MeasureError(f"{arguments.log} lists no noise source")
@@ -130,7 +130,6 @@ def main(argv=None):
     one = commands.add_parser("loop")
     one.add_argument("--voltage", default="vinj.dat")
     one.add_argument("--current", default="iinj.dat")
-    one.add_argument("--prefix", default="")
     one.set_defaults(run=loop)
 
     one = commands.add_parser("settle")
