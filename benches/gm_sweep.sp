@@ -8,17 +8,20 @@
 
 .include ../cells/r2r_driver.spice
 
-.param vdd = 1.8  vcm = 0.15
+.param vdd = 1.8  vcm = 0.15  gain = 1
+.csparam top = {gain == 1 ? 1.65 : 1.5 / gain}
 
 vdd   vdd 0 {vdd}
 ibias vdd ibias 10u
 vsrc  src 0 dc {vcm} ac 0.5
 rsrc  src inp 1k
 
-vsel  sel_s 0 {vdd}
-rsel0 sel_s sel0 50
-rsel1 0 sel1 50
-rsel2 0 sel2 50
+vs0   s0 0 {gain == 1 ? vdd : 0}
+vs1   s1 0 {gain == 2 ? vdd : 0}
+vs2   s2 0 {gain == 4 ? vdd : 0}
+rsel0 s0 sel0 50
+rsel1 s1 sel1 50
+rsel2 s2 sel2 50
 
 xinput  vdd 0 inp vinn va vb vctl_n vctl_p dna dnb dpa dpb rna rnb rpa rpb r2r_input
 vdna    dna dna_c 0
@@ -64,7 +67,7 @@ let cms = vector(points)
 let gms = vector(points)
 let k = 0
 while k < points
-  let level = 0.15 + 0.05 * k
+  let level = 0.15 + (top - 0.15) * k / (points - 1)
   alterparam vcm = $&level
   reset
   ac lin 1 1k 1k

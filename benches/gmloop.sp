@@ -2,8 +2,9 @@
 * ---------------------------------------------------------------------------
 * The break sits between the integrator output (vint) and the V-to-I input
 * (vgate), with the amplifier closed at gain 1 about vcm. The operating point
-* also gives the comparator's degeneration gm_f R_ref and the level that
-* the loop aims at, G0 = 8 / (R_ref + 2/gm_f).
+* also gives the comparator's degeneration gm_f R_ref, from the share of its
+* input that appears across R_ref, (s2p - s2m) / (t2p - t2m) = R_ref /
+* (R_ref + 2/gm_f). Only nets labelled in the drawn block are probed.
 
 .include ../cells/r2r_driver.spice
 
@@ -32,12 +33,9 @@ set wr_vecnames
 
 * comparator T2 at the operating point
 op
-let gmf = @m.xdut.xgm.xq7.msky130_fd_pr__nfet_01v8_lvt[gm]
-let iref = @m.xdut.xgm.xq7.msky130_fd_pr__nfet_01v8_lvt[id] - @m.xdut.xgm.xq9.msky130_fd_pr__nfet_01v8[id]
-let rref = (v(xdut.xgm.s2p) - v(xdut.xgm.s2m)) / iref
-let gmf_rref = gmf * rref
-let g0_us = 1e6 * 8 / (rref + 2 / gmf)
-print gmf_rref g0_us
+let share = (v(xdut.xgm.s2p) - v(xdut.xgm.s2m)) / (v(xdut.xgm.t2p) - v(xdut.xgm.t2m))
+let gmf_rref = 2 * share / (1 - share)
+print gmf_rref
 
 ac dec 20 1 1g
 let vxr = real(v(vgate))

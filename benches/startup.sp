@@ -1,8 +1,9 @@
 * startup.sp  supply ramp to a settled output, bias and gm loop started
 * ---------------------------------------------------------------------------
 * vdd rises over 1 us with inp held at vcm. The operating point, taken with
-* vdd at its full value, gives the tail currents that the ramp must reach.
-* The selects follow the ramp at the gain-1 code, as the logic would.
+* vdd at its full value, gives the tail control voltages that the ramp must
+* reach: 2 mV on vctl_n or vctl_p is about 2 % of a tail's current. The
+* selects follow the ramp at the gain-1 code, as the logic would.
 
 .include ../cells/r2r_driver.spice
 
@@ -24,17 +25,17 @@ cload out 0 10p
 set wr_singlescale
 set wr_vecnames
 
-* tail currents of the powered circuit
+* tail control of the powered circuit
 op
-let itn = @m.xdut.xinput.xmtn.msky130_fd_pr__nfet_01v8_lvt[id]
-let itp = @m.xdut.xinput.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startop.dat itn itp
+let vctln = v(xdut.vctl_n)
+let vctlp = v(xdut.vctl_p)
+wrdata startop.dat vctln vctlp
 
-save v(out) @m.xdut.xinput.xmtn.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xinput.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(out) v(xdut.vctl_n) v(xdut.vctl_p)
 tran 2n 15u
-let itn = @m.xdut.xinput.xmtn.msky130_fd_pr__nfet_01v8_lvt[id]
-let itp = @m.xdut.xinput.xmtp.msky130_fd_pr__pfet_01v8_lvt[id]
-wrdata startup.dat v(out) itn itp
+let vctln = v(xdut.vctl_n)
+let vctlp = v(xdut.vctl_p)
+wrdata startup.dat v(out) vctln vctlp
 .endc
 
 .end

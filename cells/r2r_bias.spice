@@ -12,65 +12,79 @@ xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pmos cascode bias
-* diode at the cascodes' current density, 0.3 V below vdd. The mirrors
-* need the 0.3 V to stay saturated at a rail's tail current, and the n
-* pair keeps 0.25 V of drain-source voltage at 1.65 V of common mode
+* diode at the top cascodes' current density under 0.26 V of resistor
+* drop, which is what the top mirrors are left. That is the middle of a
+* narrow window at ff, 105 C: less starves the mirrors at 1.65 V of common
+* mode, more the left cascode at 0.15 V.
 xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=65
+xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
+xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=58
 
-* nmos cascode bias, 0.22 V above vss
-* lower than the top, because at ff and 105 C the p pair sits only 0.3 V
-* above 0.15 V of common mode
+* nmos cascode bias
+* puts the bottom fold near 0.35 V, the headroom of the strong-inversion
+* bottom mirror. The p pair keeps 0.25 V above it at 0.15 V, ff, 105 C.
 xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb6  vcn   vcn   xcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=47
+xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=67
+
+* low-density feeds for the gate-bias stacks
+* Two stacked gate voltages leave about 0.25 V at 1.71 V and -40 C, so the
+* 10 uA feeding each stack comes from wide devices whose saturation
+* voltage is near 0.06 V (nmos) and 0.1 V (pmos).
+xmb29 vbp_lo ibias  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb30 vbp_lo vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmb31 vbn_lo vbp    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb32 vbn_lo vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * class-AB bias, nmos side
 * output device copy at 1/24 under a class-AB device copy, both at 10 uA
-xmb7  vabn  vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmb7  vabn  vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * class-AB bias, pmos side
-xmb10 vabp  ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb11 vabp  vabp  xabp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the class-AB copy's well on its source, as in xm16, keeps its body effect
+* out of the stack
+xmb10 vabp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmb11 vabp  vabp  xabp xabp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * floating source bias, nmos side
 * mirror device copy at 10 uA under a floating source device copy
-xmb23 vfcn  vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmb24 vfcn  vfcn  xfcn vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=6.2 l=2 nf=1 ad=1.798 as=1.798 pd=12.98 ps=12.98
+xmb23 vfcn  vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xmb24 vfcn  vfcn  xfcn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb25 xfcn  xfcn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2.4 l=2 nf=1 ad=0.696 as=0.696 pd=5.38 ps=5.38
 
 * floating source bias, pmos side
-xmb26 vfcp  ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb27 vfcp  vfcp  xfcp vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=18.4 l=2 nf=4 ad=2.668 as=4.002 pd=19.56 ps=29.34
+xmb26 vfcp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmb27 vfcp  vfcp  xfcp xfcp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * comparator common mode, vdd / 2
 xrb13 vdd   vt2   vss sky130_fd_pr__res_high_po w=0.35 l=108
 xrb14 vt2   vss   vss sky130_fd_pr__res_high_po w=0.35 l=108
 
 * replica centre clamps
-* diodes five times the clamp devices at 5 uA, 0.2 V off each rail, so a
-* clamp conducts 1 uA at its level and little 50 mV inside it
+* diodes five times the clamp devices at 5 uA, 0.2 V above vss and 0.22 V
+* below vdd, so a clamp conducts 1 uA at its level and little 50 mV inside
+* it. The upper one keeps the chain source saturated at 1.71 V.
 xmb15 vcl_lo vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb16 vcl_lo vcl_lo xlo vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrb16 xlo   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
 xmb17 vcl_hi ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmb18 vcl_hi vcl_hi xhi vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=52
 
 * dV chain references, 2 uA at low density
-* the chain's sources and sinks copy these at 0.1 to 0.25 uA/um, deep in
-* weak inversion, so they stay saturated with 0.15 V across them. The sink
-* reference is fed by a copy of the chain source, so that sink and source
-* carry the same current and nothing is left to shift the chain centre.
+* The chain's sources and sinks copy these deep in weak inversion, so they
+* stay saturated with 0.1 V across them, and at L = 8 um their current
+* moves little with drain voltage. The sink reference is fed by a copy of
+* the chain source, so that sink and source carry the same current and
+* nothing is left to shift the chain centre.
 xmb19 vbp_dv ibias vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=2 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xmb20 vbp_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xmb21 vbn_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=17.16 ps=34.32
-xmb22 vbn_dv vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xmb20 vbp_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=68.64 ps=102.96
+xmb21 vbn_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=68.64 ps=102.96
+xmb22 vbn_dv vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
 * wire loads (estimates)
 cwvcp vcp vss 20f

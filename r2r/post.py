@@ -81,24 +81,31 @@ def settle(arguments):
 
 
 def startup(arguments):
-    time, out, itn, itp = read_record(arguments.record, ["time", arguments.node, "itn", "itp"])
-    reference = read_record(arguments.reference, ["itn", "itp"])
+    time, out, vctln, vctlp = read_record(arguments.record, ["time", arguments.node, "vctln", "vctlp"])
+    reference = read_record(arguments.reference, ["vctln", "vctlp"])
     stop = time[-1]
     taken, final = measure.settling_time(time, out, 0.0, stop)
     if abs(final - arguments.target) > arguments.match:
         raise measure.MeasureError(f"out settles at {final:.4f} V, not at {arguments.target:.4f} V")
     times = [taken]
-    for tail, (level,) in zip((itn, itp), reference):
-        if level <= 0:
-            raise measure.MeasureError("a tail carries no current at the operating point")
-        times.append(measure.entry_time(time, tail, level, 0.02 * level))
+    for control, (level,) in zip((vctln, vctlp), reference):
+        times.append(measure.entry_time(time, control, level, arguments.band))
     return {"t_start_us": max(times) * 1e6}
 
 
 def noise(arguments):
-    """The largest device contributions that the deck printed, as text."""
-    parts = re.findall(r"(?m)^onoise\.(\S+?)\s*=\s*(\S+)$", read_text(arguments.log))
-    devices = {name: float(value) for name, value in parts if not re.search(r"\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dsg])$", name)}
+    """The largest contributions that the deck printed, as text: each
+    MOSFET's total and each resistor's body and heads together."""
+    text = read_text(arguments.log)
+    devices = {name: float(value) for name, value in re.findall(r"(?m)^onoise\.(\S+?)\s*=\s*(\S+)$", text)
+               if not re.search(r"\.(1overf|id|ig[bds]|rb[a-z]{2}|r[dsg])$", name)}
+    resistors = {}
+    for name, value in re.findall(r"(?m)^onoise_(r\S*?)\s*=\s*(\S+)$", text):
+        if re.search(r"_(1overf|thermal)$", name):
+            continue
+        name = re.sub(r"\.r(body|head)$", "", name)
+        resistors[name] = math.hypot(resistors.get(name, 0.0), float(value))
+    devices.update(resistors)
     if not devices:
         raise measure.MeasureError(f"{arguments.log} lists no noise source")
     total = math.sqrt(sum(value ** 2 for value in devices.values()))
@@ -149,6 +156,7 @@ def main(argv=None):
     one.add_argument("--node", default="v(out)")
     one.add_argument("--target", type=float, required=True)
     one.add_argument("--match", type=float, default=10e-3)
+    one.add_argument("--band", type=float, default=2e-3, help="tail control band about its operating point, V")
     one.set_defaults(run=startup)
 
     one = commands.add_parser("noise")

@@ -253,3 +253,45 @@ def test_settle_takes_the_slower_step_in_either_order(tmp_path, monkeypatch, cap
         assert post.main(["settle", "--steps", "0.5e-6:2e-6,2e-6:3.5e-6", "--base", "0.65", "--offsets", "0.5,0"]) == 0
         figure = float(capsys.readouterr().out.split("=")[1])
         assert figure == pytest.approx(expected, rel=0.01)
+
+
+def test_noise_counts_resistors(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path, "run.log", "onoise.m.xa.m1 = 3e-09\n"
+          "onoise_r.xb.xr1.rbody = 3e-09\nonoise_r.xb.xr1.rbody_thermal = 3e-09\nonoise_r.xb.xr1.rhead = 4e-09\n"
+          "onoise_rsrc = 1e-09\nonoise_rsrc_1overf = 0\n")
+    assert post.main(["noise", "--top", "3"]) == 0
+    lines = capsys.readouterr().out.strip().split("\n")
+    assert "r.xb.xr1" in lines[0] and "5.00 nV" in lines[0] and "71.4 %" in lines[0]
+    assert "m.xa.m1" in lines[1] and "25.7 %" in lines[1]
+    assert "rsrc" in lines[2] and "2.9 %" in lines[2]
+
+
+def startup_record(folder, first_delay, second_delay, level=0.9):
+    time = np.linspace(0, 15e-6, 7501)
+    out = level * (1 - np.exp(-np.clip(time - 1e-6, 0, None) / 100e-9))
+    vctln = 0.55 * (time > first_delay)
+    vctlp = 0.90 * (time > second_delay)
+    rows = "\n".join(f" {t:.9e}  {o:.9e}  {n:.9e}  {p:.9e}" for t, o, n, p in zip(time, out, vctln, vctlp))
+    write(folder, "startup.dat", " time  v(out)  vctln  vctlp\n" + rows + "\n")
+    write(folder, "startop.dat", " vctln  vctlp\n 0.55  0.90\n")
+
+
+def test_startup_waits_for_the_later_tail_in_either_order(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for delays in ((2e-6, 3e-6), (3e-6, 2e-6)):
+        startup_record(tmp_path, *delays)
+        assert post.main(["startup", "--target", "0.9"]) == 0
+        figure = float(capsys.readouterr().out.split("=")[1])
+        assert figure == pytest.approx(3.0, abs=0.01)
+
+
+def test_startup_refuses_a_stuck_output_or_a_missing_column(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    startup_record(tmp_path, 2e-6, 3e-6, level=0.45)
+    assert post.main(["startup", "--target", "0.9"]) == 1
+    startup_record(tmp_path, 2e-6, 3e-6)
+    write(tmp_path, "startop.dat", " vctln\n 0.55\n")
+    assert post.main(["startup", "--target", "0.9"]) == 1
+    write(tmp_path, "startop.dat", " vctln  vctlp\n 0.55  0.80\n")
+    assert post.main(["startup", "--target", "0.9"]) == 1
