@@ -12,20 +12,20 @@ xmb1  vbp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16
 xmb2  vbp   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * pmos cascode bias
-* diode at the top cascodes' current density under 0.26 V of resistor
-* drop, which is what the top mirrors are left. That is the middle of a
-* narrow window at ff, 105 C: less starves the mirrors at 1.65 V of common
-* mode, more the left cascode at 0.15 V.
+* One low-W/L diode: the top mirrors are left its overdrive less the
+* cascodes' weak-inversion overdrive, about 0.2 V. That tracks the mirrors'
+* saturation voltage over process and temperature and does not move with
+* the resistor corner; a diode over a resistor put the window between the
+* left cascode at 0.15 V and the mirrors at 1.65 V out of reach at ff, 1.71 V.
 xmb3  vcp   ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb4  vcp   vcp   xcp vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
-xrb4  vdd   xcp   vss sky130_fd_pr__res_high_po w=0.35 l=58
+xmb4  vcp   vcp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5.5 l=1 nf=1 ad=1.595 as=1.595 pd=11.58 ps=11.58
 
 * nmos cascode bias
-* puts the bottom fold near 0.35 V, the headroom of the strong-inversion
-* bottom mirror. The p pair keeps 0.25 V above it at 0.15 V, ff, 105 C.
+* the same kind of diode puts the bottom fold near 0.35 V, the headroom of
+* the strong-inversion bottom mirror. The p pair keeps 0.25 V above it at
+* 0.15 V, ff, 105 C.
 xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmb6  vcn   vcn   xcn vss sky130_fd_pr__nfet_01v8_lvt w=2.5 l=0.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xrb6  xcn   vss   vss sky130_fd_pr__res_high_po w=0.35 l=67
+xmb6  vcn   vcn   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * low-density feeds for the gate-bias stacks
 * Two stacked gate voltages leave about 0.25 V at 1.71 V and -40 C, so the

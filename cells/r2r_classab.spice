@@ -8,11 +8,11 @@
 .subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* 36/1: short enough that its gate pole stays clear of the crossover with
+* 42/1: short enough that its gate pole stays clear of the crossover with
 * the 160 um n pair on the fold, wide enough to stay saturated with the
-* 0.25 V that vcp leaves it at ff, 105 C
-xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
-xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=1 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+* 0.24 V that vcp leaves it at ff, 105 C
+xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
 
 * top cascodes
 * 160 um holds them near weak inversion, so their saturation voltage fits

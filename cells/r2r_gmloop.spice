@@ -65,8 +65,8 @@ xq10b  s2m   ibias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 
 * only one pair type conducts. The mirrors carry that, T2 and the replica
 * tails; their long L is for matching, which their drain voltage does not
 * need.
-xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=3 nf=64 ad=55.68 as=57.42 pd=402.6 ps=415.1
-xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=384 l=3 nf=64 ad=55.68 as=57.42 pd=402.6 ps=415.1
+xq11  rna   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=3 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1
+xq12  rnb   rtl   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=512 l=3 nf=64 ad=74.24 as=76.56 pd=530.6 ps=547.1
 xq13  rtl   vcp   rna vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 xq14  vint  vcp   rnb vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=64 ad=46.4 as=47.85 pd=338.6 ps=349.1
 xq15  rpa   rbl   vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=4 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
