@@ -11,7 +11,7 @@ BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl sim test pytest signoff clean
+.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean
 
 all: rtl
 
@@ -26,6 +26,28 @@ $(RTL_OUT)/r2r_ctrl.vvp: $(RTL_SRC)
 	$(IVERILOG) -g2012 -Wall -s r2r_ctrl_cosim -o $@ $(RTL_SRC)
 
 # ---------------------------------------------------------------------------
+# Layout
+# ---------------------------------------------------------------------------
+
+MAGIC     ?= magic
+KLAYOUT   ?= klayout
+MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN     := r2r_input r2r_classab r2r_gmloop
+LAYOUT    := $(BUILD)/layout
+
+layout: $(DRAWN:%=$(LAYOUT)/%.gds)
+
+# Each script writes its block's .mag and .gds into the folder it runs in.
+$(LAYOUT)/%.gds: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { echo "layout: $@ was not written, see $(@D)/$*.log" >&2; exit 1; }
+
+# pictures for the documents, committed
+layout-png: layout
+	for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=$(LAYOUT)/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+
+# ---------------------------------------------------------------------------
 # Simulation and sign-off
 # ---------------------------------------------------------------------------
 
@@ -36,15 +58,27 @@ sim: rtl
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on
-# the pending list, which is printed with the run.
-signoff: rtl
+# Every configuration in signoff/ is run whole. Only SIGNOFF PASS is
+# signed off; SIGNOFF OPEN means that every miss is on the pending list,
+# which is printed with the runs.
+CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
+
+signoff: rtl layout
 	@mkdir -p $(BUILD)
-	$(SIGNOFF) run $(CONFIG) > $(BUILD)/signoff.log 2>&1 || true
-	@cat $(BUILD)/signoff.log
+	@for config in $(CONFIGS); do \
+	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/signoff.$$config.log 2>&1; \
+	    cat $(BUILD)/signoff.$$config.log; \
+	done
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
-	@tail -n 1 $(BUILD)/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN) '
+	@for config in $(CONFIGS); do \
+	    tail -n 1 $(BUILD)/signoff.$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff: $$config did not pass"; exit 1; }; \
+	done
+
+# Corner crossings, outside CI: each block's shortest bench at the low
+# supply, slow and cold, fast and hot, and passives against transistors.
+crossings: rtl
+	$(SIGNOFF) run benches/crossings.toml
 
 test: pytest signoff
 

@@ -57,11 +57,4 @@ xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8
 xcc1  dna  out sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
 xcc2  dpa  out sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
 
-* wire loads (estimates)
-cwgp  gp  vss 10f
-cwgn  gn  vss 10f
-cwfr  dna  vss 10f
-cwgr  dpa  vss 10f
-cwout out vss 20f
-
 .ends r2r_classab

@@ -101,11 +101,4 @@ xq24  vctl_n vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as
 xq25  vctl_p vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xq26  vctl_p vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 
-* wire loads (estimates)
-cwva  va    vss 10f
-cwvb  vb    vss 10f
-cwint vint  vss 10f
-cwcn  vctl_n vss 20f
-cwcp  vctl_p vss 20f
-
 .ends r2r_gmloop

@@ -49,10 +49,4 @@ xmtp  tp  vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as
 xrtp1 trp vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 xrtp2 trp vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 
-* wire loads (estimates)
-cwtn  tn  vss 5f
-cwtp  tp  vss 5f
-cwtrn trn vss 5f
-cwtrp trp vss 5f
-
 .ends r2r_input
