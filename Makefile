@@ -11,7 +11,7 @@ BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl layout layout-png sim test pytest signoff crossings clean
+.PHONY: all rtl layout layout-png sim test pytest signoff budget crossings clean
 
 all: rtl
 
@@ -74,6 +74,12 @@ signoff: rtl layout
 	@for config in $(CONFIGS); do \
 	    tail -n 1 $(BUILD)/signoff.$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN) ' || { echo "signoff: $$config did not pass"; exit 1; }; \
 	done
+
+# Mismatch budget by device group, outside CI, at one corner
+BUDGET_CORNER ?= ss_cold
+budget: rtl
+	$(SIGNOFF) sim $(CONFIG) gm_sweep --corner $(BUDGET_CORNER) --samples 2 --schematic
+	$(PYTHON) -m r2r.budget $(BUILD)/signoff/r2r_driver.sim.gm_sweep/spec/gm_sweep/$(BUDGET_CORNER)_sample_1 $(BUILD)/budget/$(BUDGET_CORNER)
 
 # Corner crossings, outside CI: each block's shortest bench at the low
 # supply, slow and cold, fast and hot, and passives against transistors.
