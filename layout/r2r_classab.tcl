@@ -1,0 +1,341 @@
+# ---------------------------------------------------------------------------
+# r2r_classab.tcl  summing stage, class-AB output and Miller caps
+# ---------------------------------------------------------------------------
+# Devices are rows of the kit's generated FETs. Metal2 tracks run along each
+# row over the diffusion, metal3 trunks join the rows, and the two MIM
+# capacitors sit below the transistors.
+
+cellname create r2r_classab
+load r2r_classab
+cellname delete (UNNAMED)
+select top cell
+edit
+snap internal
+
+# ---------------------------------------------------------------- drawing
+
+proc u {value} {
+    expr {int(round($value * 200.0))}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# Generated cells are symmetric about their origin, so centring the
+# selection box centres the device at cx cy.
+proc place {name device cx cy args} {
+    box values 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
+    select clear
+}
+
+proc port_label {name layer x y {port 1}} {
+    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
+    label $name FreeSans 0.3 0 0 0 c $layer
+    if {$port} {port make}
+}
+
+# ---------------------------------------------------------------- rows
+
+# A row of units from diffusion edge x, each unit given as its strip nets
+# and its gate nets. A one-finger unit whose gate net is its strip net is a
+# dummy and gets its gate tied to its strips on metal1. The generator puts
+# the gate pads 0.205 um (pfet) or 0.16 um (nfet) beyond the diffusion.
+proc group {name model w l x cy units} {
+    set pitch [expr {$l + 0.29}]
+    set pad   [expr {[string match pfet* $model] ? 0.205 : 0.16}]
+    set ::geometry($name) [list $w $l $cy $pad]
+    set ::strips($name) {}
+    set ::gates($name) {}
+    set count 0
+    foreach {strip_nets gate_nets} $units {
+        set nf    [llength $gate_nets]
+        set width [expr {$nf * $pitch + 0.29}]
+        set cx    [expr {$x + $width / 2.0}]
+        place ${name}_[incr count] $model $cx $cy w $w l $l nf $nf guard 0
+        for {set k 0} {$k <= $nf} {incr k} {
+            lappend ::strips($name) [list [expr {$cx + ($k - $nf / 2.0) * $pitch}] [lindex $strip_nets $k]]
+        }
+        for {set k 0} {$k < $nf} {incr k} {
+            lappend ::gates($name) [list [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}] [lindex $gate_nets $k]]
+        }
+        if {$nf == 1 && [lindex $gate_nets 0] eq [lindex $strip_nets 0]} {
+            rect m1 [expr {$cx - $pitch / 2 - 0.115}] [expr {$cy + $w / 2.0 - 0.3}] \
+                    [expr {$cx + $pitch / 2 + 0.115}] [expr {$cy + $w / 2.0 + $pad + 0.23}]
+        }
+        set x [expr {$x + $width + 0.6}]
+    }
+}
+
+# Metal2 tracks over the diffusion of the first group, top to bottom, each
+# given as {net x1 x2 extra}. Strips of that net in every listed group, and
+# the extra x places (tap rings), get a via1.
+proc tracks {groups specs} {
+    lassign $::geometry([lindex $groups 0]) w l cy
+    set count [llength $specs]
+    set height [expr {($w - ($count - 1) * 0.2) / $count}]
+    set top [expr {$cy + $w / 2.0}]
+    foreach spec $specs {
+        lassign $spec net x1 x2 extra
+        set bottom [expr {$top - $height}]
+        rect m2 $x1 $bottom $x2 $top
+        set places $extra
+        foreach group $groups {
+            foreach strip $::strips($group) {
+                if {[lindex $strip 1] eq $net} {lappend places [lindex $strip 0]}
+            }
+        }
+        foreach x $places {
+            rect m1 [expr {$x - 0.16}] $bottom [expr {$x + 0.16}] $top
+            rect via1 [expr {$x - 0.13}] $bottom [expr {$x + 0.13}] $top
+        }
+        foreach group $groups {set ::landing($group,$net) [list $bottom $top]}
+        set top [expr {$bottom - 0.2}]
+    }
+}
+
+# Metal1 bars over both rows of gate pads, the top one doubled in metal2
+proc gateline {group net} {
+    lassign $::geometry($group) w l cy pad
+    set xs {}
+    foreach gate $::gates($group) {
+        if {[lindex $gate 1] eq $net} {lappend xs [lindex $gate 0]}
+    }
+    set x1 [expr {[tcl::mathfunc::min {*}$xs] - $l / 2.0 + 0.02}]
+    set x2 [expr {[tcl::mathfunc::max {*}$xs] + $l / 2.0 - 0.02}]
+    set y1 [expr {$cy + $w / 2.0 + $pad}]
+    set y2 [expr {$y1 + 0.32}]
+    rect m1 $x1 $y1 $x2 $y2
+    rect m2 $x1 $y1 $x2 $y2
+    rect via1 [expr {$x1 + 0.03}] [expr {$y1 + 0.03}] [expr {$x2 - 0.03}] [expr {$y2 - 0.03}]
+    rect m1 $x1 [expr {$cy - $w / 2.0 - $pad - 0.23}] $x2 [expr {$cy - $w / 2.0 - $pad}]
+    set ::landing($group,$net) [list $y1 $y2]
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# Metal3 trunk at x through the listed metal2 landings
+proc trunk {x width landings {low {}} {high {}}} {
+    set ys {}
+    foreach landing $landings {
+        lassign $::landing($landing) y1 y2
+        lappend ys $y1 $y2
+        rect via2 [expr {$x - $width / 2 + 0.05}] $y1 [expr {$x + $width / 2 - 0.05}] $y2
+    }
+    if {$low eq ""} {set low [expr {[tcl::mathfunc::min {*}$ys] - 0.1}]}
+    if {$high eq ""} {set high [expr {[tcl::mathfunc::max {*}$ys] + 0.1}]}
+    rect m3 [expr {$x - $width / 2}] $low [expr {$x + $width / 2}] $high
+}
+
+# ---------------------------------------------------------------- taps
+
+# Tap ring 0.41 um wide inside the box, kind n or p
+proc ring {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
+    set band 0.41
+    set sides [list \
+        h $x1 $y1 $x2 [expr {$y1 + $band}] \
+        h $x1 [expr {$y2 - $band}] $x2 $y2 \
+        v $x1 $y1 [expr {$x1 + $band}] $y2 \
+        v [expr {$x2 - $band}] $y1 $x2 $y2]
+    foreach {direction a1 b1 a2 b2} $sides {
+        rect $diffusion $a1 $b1 $a2 $b2
+        rect m1 $a1 $b1 $a2 $b2
+        if {$direction eq "h"} {
+            set middle [expr {($b1 + $b2) / 2}]
+            rect li $a1 [expr {$middle - 0.165}] $a2 [expr {$middle + 0.165}]
+            set line [list [expr {$a1 + 0.51}] [expr {$middle - 0.085}] [expr {$a2 - 0.51}] [expr {$middle + 0.085}]]
+        } else {
+            set middle [expr {($a1 + $a2) / 2}]
+            rect li [expr {$middle - 0.165}] $b1 [expr {$middle + 0.165}] $b2
+            set line [list [expr {$middle - 0.085}] [expr {$b1 + 0.51}] [expr {$middle + 0.085}] [expr {$b2 - 0.51}]]
+        }
+        rect $contact {*}$line
+        rect mcon {*}$line
+    }
+}
+
+proc island {x1 y1 x2 y2} {
+    ring n $x1 $y1 $x2 $y2
+    rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
+}
+
+# ---------------------------------------------------------------- floorplan
+
+set left      0.2
+set right     63.06
+set start     1.41
+set row1      71.52
+set row2      63.22
+set row3      52.0
+set row4      43.2
+set row5      36.4
+set cap_y     16.55
+set cap1_x    17.8
+set cap2_x    46.76
+
+# ---------------------------------------------------------------- miller caps
+
+# Both capacitors keep the generator orientation, so the bottom plate tap
+# (metal4 strip on the right, out) and the top plate tap sit at the same
+# place in each. No metal3 of this cell comes within 1.34 um of a MIM
+# (capm.11), so out reaches the plates on metal4 and the dna and dpa
+# trunks stop 1.45 um above them.
+foreach {name cx net} [list xcc1 $cap1_x dna xcc2 $cap2_x dpa] {
+    place $name cap_mim_m3_1 $cx $cap_y w 25.7 l 25.7
+    rect m4 [expr {$cx + 13.0}] 0.4 [expr {$cx + 14.0}] [expr {$cap_y - 12.0}]
+    rect via3 [expr {$cx + 13.2}] 0.6 [expr {$cx + 13.8}] 1.4
+    set top_x($net) [expr {$cx + 8}]
+    rect m4 [expr {$cx + 7.2}] 28.5 [expr {$cx + 8.8}] 31.7
+    rect via3 [expr {$cx + 7.8}] 31.15 [expr {$cx + 8.2}] 31.55
+}
+rect m3 1.0 0 [expr {$cap2_x + 14.2}] 2.0
+
+# ---------------------------------------------------------------- rails and wells
+
+rect nwell 0 58.76 63.26 76.98
+ring n $left 58.96 $right 76.78
+ring p $left 32.6 $right 57.76
+
+foreach layer {m1 m2 m3} {rect $layer $left 76.37 $right 78.4}
+rect via1 0.3 76.47 62.96 78.3
+rect via2 0.3 76.47 62.96 78.3
+foreach layer {m1 m2} {rect $layer $left 31.0 $right 33.01}
+rect via1 0.3 31.1 62.96 32.91
+
+# ---------------------------------------------------------------- pmos at vdd
+
+set mirror [list dnb dna dna dnb dnb dna]
+set mirror_strips vdd
+foreach net $mirror {lappend mirror_strips $net vdd}
+set mirror_gates [lrepeat 12 tl]
+
+set strips_17 {}
+for {set k 0} {$k < 9} {incr k} {lappend strips_17 vdd out}
+lappend strips_17 vdd
+group xm17 pfet_01v8_lvt 4 0.5 $start $row1 [list $strips_17 [lrepeat 18 gp]]
+group mirror pfet_01v8_lvt 7 1 17.02 $row1 [list \
+    {vdd vdd} vdd $mirror_strips $mirror_gates {vdd vdd} vdd]
+
+set unit_a {}
+set unit_b {}
+for {set k 0} {$k < 4} {incr k} {
+    lappend unit_a dnb tl
+    lappend unit_b dna gp
+}
+lappend unit_a dnb
+lappend unit_b dna
+set cascode [list {vdd vdd} vdd]
+foreach unit {a b b a a b b a} {
+    if {$unit eq "a"} {
+        lappend cascode $unit_a [lrepeat 8 vcp]
+    } else {
+        lappend cascode $unit_b [lrepeat 8 vcp]
+    }
+}
+lappend cascode {vdd vdd} vdd
+group cascode pfet_01v8_lvt 5 0.5 $start $row2 $cascode
+
+tracks xm17 [list [list vdd $left 16.02 0.405] {out 0.9 16.02}]
+tracks mirror {{vdd 16.92 37.25} {dnb 16.92 37.25} {dna 16.92 37.25}}
+tracks cascode [list [list vdd $left $right {0.405 62.855}] \
+    {dnb 1.3 61.95} {dna 1.3 61.95} {tl 1.3 61.95} {gp 1.3 61.95}]
+gateline xm17 gp
+gateline mirror tl
+set vcp_pin [gateline cascode vcp]
+
+# ---------------------------------------------------------------- floating source and class-AB control
+
+group xm15 nfet_01v8_lvt 4 0.5 12.0 $row3 {{gn gp gn} {vabn vabn}}
+group xm16 pfet_01v8_lvt 4 0.5 20.0 $row3 {{gp gn gp gn gp} {vabp vabp vabp vabp}}
+island 18.79 48.49 24.66 55.51
+group xm13 nfet_01v8_lvt 2.8 0.5 38.0 $row3 {{bl tl bl} {vfcn vfcn}}
+group xm14 pfet_01v8_lvt 5.6 0.5 44.0 $row3 {{tl bl tl} {vfcp vfcp}}
+island 42.79 47.69 47.08 56.31
+
+tracks {xm15 xm16} {{gp 7.6 24.66 {18.995 24.455}} {gn 5.6 23.6}}
+tracks {xm13 xm14} {{tl 32.6 47.08 {42.995 46.875}} {bl 37.9 50.4}}
+set vabn_pin [gateline xm15 vabn]
+set vabp_pin [gateline xm16 vabp]
+set vfcn_pin [gateline xm13 vfcn]
+set vfcp_pin [gateline xm14 vfcp]
+
+# ---------------------------------------------------------------- nmos at vss
+
+group bottom_cascode nfet_01v8_lvt 5 0.5 27.3 $row4 {
+    {vss vss} vss
+    {dpb bl} vcn
+    {dpa gn dpa} {vcn vcn}
+    {bl dpb} vcn
+    {vss vss} vss
+}
+tracks bottom_cascode [list {dpb 27.2 52.4} {bl 27.2 50.4} {dpa 27.2 55.16} {gn 5.6 36.0} \
+    [list vss $left $right {0.405 62.855}]]
+set vcn_pin [gateline bottom_cascode vcn]
+
+set strips_18 {}
+for {set k 0} {$k < 6} {incr k} {lappend strips_18 vss out}
+lappend strips_18 vss
+group xm18 nfet_01v8_lvt 4 0.35 $start $row5 [list $strips_18 [lrepeat 12 gn]]
+group bottom_mirror nfet_01v8_lvt 3 2 46.04 $row5 {
+    {vss vss} vss
+    {dpb vss dpa vss dpb} {bl bl bl bl}
+    {vss vss} vss
+}
+tracks xm18 [list [list vss $left 10.0 0.405] {out 0.9 10.0}]
+tracks bottom_mirror [list {dpb 45.94 61.95} [list vss 45.94 $right 62.855] {dpa 45.94 61.95}]
+gateline xm18 gn
+gateline bottom_mirror bl
+
+# ---------------------------------------------------------------- trunks
+
+trunk 1.8   1.6 {xm17,out xm18,out} 0
+trunk 6.0   0.6 {xm16,gn bottom_cascode,gn xm18,gn}
+trunk 8.0   0.6 {xm17,gp cascode,gp xm16,gp}
+trunk 20.0  0.6 {mirror,dnb cascode,dnb}
+trunk $top_x(dna) 0.6 {mirror,dna cascode,dna} 31.05
+trunk 33.0  0.6 {mirror,tl cascode,tl xm14,tl}
+trunk 50.0  0.6 {xm14,bl bottom_cascode,bl bottom_mirror,bl}
+trunk 52.0  0.6 {bottom_cascode,dpb bottom_mirror,dpb}
+trunk $top_x(dpa) 0.6 {bottom_cascode,dpa bottom_mirror,dpa} 31.05
+
+# supply straps
+set ::landing(vdd_rail) {76.47 78.3}
+set ::landing(vss_rail) {31.1 32.91}
+trunk 12.0  1.5 {xm17,vdd vdd_rail}
+trunk 30.0  1.5 {mirror,vdd vdd_rail}
+trunk 4.5   1.5 {xm18,vss vss_rail}
+trunk 58.0  1.5 {bottom_mirror,vss vss_rail}
+
+# ---------------------------------------------------------------- ports
+
+port_label vdd  m3 5.0 77.4
+port_label vss  m2 10.0 32.0
+port_label dna  m3 $top_x(dna) 58.2
+port_label dnb  m3 20.0 66.9
+port_label dpa  m3 $top_x(dpa) 39.6
+port_label dpb  m3 52.0 39.6
+port_label out  m3 30.0 1.0
+port_label vcp  m2 {*}$vcp_pin
+port_label vcn  m2 {*}$vcn_pin
+port_label vabn m2 {*}$vabn_pin
+port_label vabp m2 {*}$vabp_pin
+port_label vfcn m2 {*}$vfcn_pin
+port_label vfcp m2 {*}$vfcp_pin
+
+port_label tl   m3 33.0 58.2 0
+port_label gp   m3 8.0 58.2 0
+port_label gn   m3 6.0 47.0 0
+port_label bl   m3 50.0 47.0 0
+
+# ---------------------------------------------------------------- output
+
+select top cell
+writeall force
+gds write r2r_classab
+quit -noprompt
