@@ -2,7 +2,7 @@
 Design notes
 ============
 
-Each note gives a failure met while the first circuit was built, its cause and its fix. Every figure is from the schematic. Notes 1 to 4 come from operating-point, DC-sweep, AC and noise decks run by hand at tt while the blocks were sized; notes 5 to 8 from ``signoff sim`` and ``signoff run`` of the project's benches, and from copies of their decks with one change, as each note says.
+Each note gives a failure met while the first circuit was built, its cause and its fix. Every figure is from the schematic. Notes 1 to 4 come from operating-point, DC-sweep, AC and noise decks run outside the sign-off flow at tt while the blocks were sized; notes 5 to 8 from ``signoff sim`` and ``signoff run`` of the project's benches, and from copies of their decks with one change, as each note says.
 
 1. Tail control clamped too low
 ===============================
@@ -67,3 +67,113 @@ The row is met in the ``signoff run`` of the final sources (4.9 % at tt, 6.9 % a
 ============
 
 The project's stretch row over 30 mismatch samples at tt reads 3.0 to 19.8 %, with 9 samples above 10 %. This is the replica offset of the design review's second finding. It stays open.
+
+Corners, mismatch and the drawn core
+====================================
+
+The notes below were met while corners and mismatch were closed on the schematic and the core was drawn. Unless a note says otherwise, its figures come from ``signoff sim signoff/r2r_driver.toml BENCH --corner CORNER`` (with ``--samples 30`` for mismatch) on working copies of the cells that differed from the sources before them by the change the note names, and saturation margins from operating-point decks that print Vds - Vdsat for every MOSFET of ``r2r_analog``. The figures of the finished design are in the README, from the final sign-off run.
+
+13. Replica offset against dV
+=============================
+
+The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff_hot over 30 samples, against 4.9, 6.9 and 4.5 % nominal. ``make budget`` (``r2r/budget.py``) reruns the gm sweep of one mismatch sample for 30 seeds with the mismatch of every device outside one group removed, by raising the ``mult`` of those instances to 1e8, which the kit's models use only to scale the mismatch draw. The columns give the worst variation over the seeds and the spread (sigma, in % of the mean gm) of the gm at each end of the range against mid-rail. The landed sources were run from a checkout of the commit before this work; both tables are at ss_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14
+
+   * - Group
+     - Landed, low end %
+     - Landed, worst %
+     - Final, low end %
+     - Final, worst %
+BUDGET_ROWS
+
+The replica pairs dominate, as the plan's review foresaw, followed by the nmos tails and the replica fold mirrors. The main pairs, T2, R_ref and the dV chain move only the level of G0, which the variation does not see. The cheapest mix was, in order:
+
+* Area for free where the phase margin allows it. The pmos mismatch constant of ``pfet_01v8_lvt`` is twice the nmos one, so the p pairs went to 320/2 and the n pairs to 160/1, main and replica alike. An n pair at 320/2 was tried and put 44 deg of phase margin at ff_hot (note 18).
+* A replica of two copies of each pair device with two copies of each tail, at the main pairs' density. A replica at another length than its main pair does not work: with 160/1 replicas under 80/0.5 main pairs the crossovers moved apart and the nominal variation reached 27 % at tt.
+* Tails at W/L 64/4 (pmos 128/4, note 21) instead of 16/1, and replica fold mirrors at 4 um length.
+* dV stays near 35 mV. At 45 mV the nominal variation at ss_cold rose from 4.2 to 6.7 %, because the secant that the replica measures across dV departs from the tangent gm by a term in dV squared, largest in the crossovers.
+
+Chopping the replica from clk was not built: the specification takes gm from an AC sweep, which sees one frozen chop phase, so the sweep would still show the full replica offset.
+
+The recorded attempts, each 30 samples at each corner:
+
+1. Larger pairs (160/1 both types), 64/4 tails, the dV chain of note 14 and the 10 kOhm centre resistor of note 15: worst 10.0 % at tt, 12.5 % at ss_cold, 7.9 % at ff_hot.
+2. Pairs at n 160/1 and p 320/2, with G0 raised for noise (note 17): 8.4, 10.4 and 12.9 %; at ff_hot the replica fold mirrors were at the edge of triode.
+3. The two-copy replica, with the fold and T2 doubled and longer replica fold mirrors: 6.0, 6.5 and 6.9 %, met. The row lost its stretch flag and runs at every corner.
+
+14. dV drifting with the common mode
+====================================
+
+At ss_cold the chain source and sink (L = 2 um) drifted by 22 % in opposite directions over the common mode, and their sum left dV 2.5 % low at 1.65 V, where the loop then set gm high (variation 7.4 %). At L = 8 um (and their references with them) the nominal variation fell to 2.7 % at tt and 3.5 % at ss_cold.
+
+15. Replica centre off the main common mode
+===========================================
+
+With the 20 kOhm centre resistor, the source-sink difference and the upper clamp's leakage (0.6 uA at 1.65 V, 40 mV inside its level at 1.89 V) put the replica centre 8 mV below the main pairs at ff_hot, where the p pair still conducts at 1.65 V on a tail in triode. The main p tail then carried 6.7 % less than the replica's. At 10 kOhm the offset halved and the ff_hot variation fell from 4.2 to 2.8 %. At 5 kOhm the clamps could no longer hold the centre at ss_cold, so the chain source starved and gm rose 4 % at 1.65 V.
+
+16. Phase margin lost to the larger n pair
+==========================================
+
+The 160/1 n pair cost 6 to 7 deg at 0.9 and 1.65 V (59.3 deg at ff_hot, 1.65 V). Neither the junction areas nor a wider gain-1 switch changed it: with one input held, the n pair's larger tail-node capacitance moves more of the signal through the top mirror, whose 48/2 gates made a pole near 25 MHz. The top mirror went to 24/1 (now 42/1 for headroom), which brought 66.9 deg at the same point with the 160/1 pair.
+
+17. Noise at ff_hot
+===================
+
+The worst input noise was 28.1 nV/rtHz (29.4 with the 160/1 n pair) at ff_hot and 1.65 V, and the bottom fold mirror gave half of it: its thermal noise per gm reads about three times that of the pmos mirror in the kit's model. The bottom mirror went from 16/2 to 6/2 on a fold raised to 0.35 V (27.1 nV/rtHz), and G0 rose by a fifth to near 300 uS, the plan's figure, with the Miller capacitors grown to 1.3 pF for the same unity-gain frequency (24.2 nV/rtHz). The floating source was cut from 20 to 14 uA for headroom. The noise bench now lists resistors among its contributors.
+
+18. n pair at 320/2
+===================
+
+The n pair at the p pair's 320/2 put the phase margin at 43.9 deg at ff_hot and 1.65 V and the gain-2 loop margin at 39.9 deg, so the n pair stays at 160/1.
+
+19. Four copies of the replica
+==============================
+
+A four-copy replica left the fold's right-hand cascodes without current: whenever one pair type conducts alone, the replica's differential current, four times G0 dV (about 40 uA), flows through one right-hand cascode, against a 20 uA floating source. T2 would also have needed about 40 uA a device. Two copies with the replica's floating source doubled to 28 uA, T2 as two halves and R_ref halved, met the mismatch row at 1.35 mW.
+
+20. Bias references in triode at 1.71 V
+=======================================
+
+At ss_cold the gate-bias stacks of the class-AB and floating-source biases (two gate voltages on one branch) left their 10 uA feeds 57 to 67 mV, in triode (5.4 and 6.0 uA). Three changes gave every reference more than 0.1 V out of triode: the pmos copies in those stacks and their counterparts xm14 and xm16 have their wells on their sources, the class-AB and floating-source devices are wider, and the feeds are wide devices on their own low-density references (vbp_lo, vbn_lo), with saturation voltages near 0.06 and 0.1 V.
+
+21. Pmos tails at 1.71 V mid-rail
+=================================
+
+With the p pair at L = 2 um its gate-source voltage rose, and at ss_cold and 0.9 V the pmos tails kept only 8 mV above saturation. They went from 64/4 to 128/4, with the control mirror xq26, for 40 mV.
+
+22. Top cascodes at ff, 105 C
+=============================
+
+The self-biased top mirror leaves a window between the left cascode (n pair off, mirror at the floating-source current) and the mirror itself (n pair on): the two margins add up to the mirror's gate voltage less both saturation voltages, about 0.2 V less the cascode's at ff_hot. Wider cascodes (160 um) in near weak inversion widened it, the replica's top mirror went to 512/3 and the main one to 42/1. With vcp from a diode over a resistor, the resistor corner moved the mirrors' headroom by 40 mV, and at the ff crossings with high resistors the left cascode went 10 mV into triode and the bottom right cascode 29 mV. Both cascode biases now come from one low-W/L diode each, whose overdrive tracks the mirrors' saturation voltage over process and temperature and does not see the resistor corner; every cascode and mirror keeps 30 mV or more at the three project corners and the six crossings of ``make crossings`` (operating-point scans at 0.15, 0.9 and 1.65 V).
+
+23. Gate of the V-to-I at -40 C
+===============================
+
+The V-to-I pmos xq22 sat with its source 0.2 V below vdd under the body effect, so at ss_cold the integrator output fell to 0.48 V to give 26 uA, and the replica's right bottom cascode kept only 34 mV. Its well now rides on its source (77 mV).
+
+24. gm loop margin with the doubled replica
+===========================================
+
+Doubling the replica and T2 doubled the gm loop gain, and the margin fell to 24 deg at ff_hot and 0.9 V. The integrator went from 2 to 7 pF (59 deg); start-up at ss_cold grew from 1.2 to 3.3 us against 5 us.
+
+25. Class-AB range
+==================
+
+Widening the class-AB control devices for headroom (note 20) put them near weak inversion, so the output device that is being turned off keeps about three quarters of its quiescent current instead of about half. With out at 1.65 V the output nmos still carries 186 uA at ff, 1.71 V, 105 C with high resistors. Narrower control devices brought that to 136 uA but cost the stacks their headroom at ss_cold, so the wide ones stay.
+
+26. Centre clamp from a diode
+=============================
+
+At the 1.71 V crossings with hot transistors the chain source loses saturation at 1.65 V (note 27). A clamp level set by a low-W/L diode instead of a resistor held the source there, but at 1.8 and 1.89 V it clamped the replica 60 mV below the main pairs, and the variation at tt reached 10.4 %. The resistor clamp stays.
+
+27. Corner crossings
+====================
+
+``make crossings`` runs each block's shortest bench at the six crossings of the supply, temperature and passives that the specification's ranges allow, on the schematic. The table gives the worst figure of each row; the crossing corners are ss_cold (ss, 1.71 V, -40 C, high R and C), ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C), ff_rchigh_cold and ff_rchigh_hot (ff, 1.71 V, high R and C).
+
+CROSSINGS_TABLE
+
+Two cases stay open and are listed in the pending list. The unity-gain frequency at 1.65 V falls below 8 MHz at ff, 1.71 V, 105 C: with out 60 mV below vdd the output pmos is in deep triode, the output stage has no gain, and the loop gain at 100 kHz drops to 30 dB. A wider output pmos made it worse (7.3 MHz at ff_low_hot), because its triode resistance fell with its width. The chain source of the replica's dV loses saturation at 1.65 V at the hot 1.71 V crossings (note 26); the gm row still holds there.
