@@ -1,0 +1,586 @@
+# ---------------------------------------------------------------------------
+# r2r_gmloop.tcl  gm feedback loop drawn from the kit generators
+# ---------------------------------------------------------------------------
+
+cellname create r2r_gmloop
+load r2r_gmloop
+select top cell
+edit
+
+# ---------------------------------------------------------------- drawing helpers
+# Every length is in um and snapped to the 5 nm grid.
+
+proc ongrid {v} { expr {round($v * 200.0) / 200.0} }
+proc um {v} { format %.3fum [ongrid $v] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# via n joins metal n to metal n+1 (mcon is already drawn by the generators)
+proc cut {n x y} {
+    set x [ongrid $x]
+    set y [ongrid $y]
+    switch $n {
+        1 { square m1 $x $y 0.16; square m2 $x $y 0.19; square via1 $x $y 0.13 }
+        2 { square m2 $x $y 0.19; square m3 $x $y 0.21; square via2 $x $y 0.14 }
+        3 { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
+    }
+}
+
+proc viastack {x y low high} {
+    for {set n $low} {$n < $high} {incr n} { cut $n $x $y }
+    if {$low <= 2 && $high >= 4} { square m3 [ongrid $x] [ongrid $y] 0.25 }
+}
+
+proc hrun {layer y x1 x2 {half 0.19}} {
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+proc vrun {layer x y1 y2 {half 0.21}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+# m2 bar at y with via1 on every listed strip, stretched to x1 and x2 if given
+proc m2bar {y xs args} {
+    set all [concat $xs $args]
+    hrun m2 $y [expr {[tcl::mathfunc::min {*}$all] - 0.19}] [expr {[tcl::mathfunc::max {*}$all] + 0.19}]
+    foreach x $xs { cut 1 $x $y }
+}
+
+# m3 spine from a terminal at y1 (on layer low) to an m4 bus at y2
+proc spine {x y1 low y2} {
+    viastack $x $y1 $low 3
+    vrun m3 $x $y1 $y2
+    cut 3 $x $y2
+}
+
+proc bus {y x1 x2} { hrun m4 $y $x1 $x2 0.21 }
+
+proc pin {name layer x y {port 1}} {
+    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
+    label $name FreeSans 0.3 0 0 0 c $layer
+    if {$port} { port make }
+}
+
+# ---------------------------------------------------------------- device helpers
+# A cell is placed by the lower-left corner of its bounding box. Resistors are
+# turned a quarter clockwise, so unit 0 lies on top and the local top end on
+# the right.
+
+proc place {name type x y turn args} {
+    global cx cy
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sky130::$type $name {*}$args
+    select cell $name
+    if {$turn} { rotate 90 }
+    move to [um $x] [um $y]
+    lassign [box values] x1 y1 x2 y2
+    set cx($name) [expr {($x1 + $x2) * 0.0025}]
+    set cy($name) [expr {($y1 + $y2) * 0.0025}]
+    select clear
+}
+
+proc fet {name model x y w l nf args} {
+    global pitch fingers width gateoff
+    place $name sky130_fd_pr__$model $x $y 0 w $w l $l nf $nf {*}$args
+    set pitch($name)   [expr {$l + 0.29}]
+    set fingers($name) $nf
+    set width($name)   $w
+    set gateoff($name) [expr {[string match pfet* $model] ? 0.32 : 0.275}]
+}
+
+proc res {name x y l nx args} {
+    global length units
+    place $name sky130_fd_pr__res_high_po_1p41 $x $y 1 l $l nx $nx {*}$args
+    set length($name) $l
+    set units($name) $nx
+}
+
+# strip (source or drain contact) i of a transistor
+proc sx {name i} {
+    global cx pitch fingers
+    expr {$cx($name) + ($i - $fingers($name) / 2.0) * $pitch($name)}
+}
+
+proc strips {name indices} {
+    set xs {}
+    foreach i $indices { lappend xs [sx $name $i] }
+    return $xs
+}
+
+proc xc {name} { global cx; return $cx($name) }
+proc yc {name} { global cy; return $cy($name) }
+
+proc yrel {name dy} { global cy; expr {$cy($name) + $dy} }
+
+# gate contact row, side 1 on top and -1 below
+proc gy {name {side 1}} {
+    global cy width gateoff
+    expr {$cy($name) + $side * ($width($name) / 2.0 + $gateoff($name))}
+}
+
+proc gatebar {first last {side 1}} {
+    global fingers
+    hrun m1 [gy $first $side] [expr {[sx $first 0] + 0.165}] [expr {[sx $last $fingers($last)] - 0.165}] 0.115
+}
+
+# via stack onto a gate row, set off from the diffusion
+proc gatetap {name x high {side 1}} {
+    set y [expr {[gy $name $side] + 0.05 * $side}]
+    viastack $x $y 1 $high
+    return $y
+}
+
+# gate row to an m4 bus
+proc gatespine {name x ybus {side 1}} {
+    set y [gatetap $name $x 3 $side]
+    vrun m3 $x $y $ybus
+    cut 3 $x $ybus
+}
+
+# ring line of a cell: 1 top, -1 bottom, 2 right, -2 left
+proc ring {name side} {
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    set inset 0.265
+    switch -- $side {
+         1 { expr {$y2 * 0.005 - $inset} }
+        -1 { expr {$y1 * 0.005 + $inset} }
+         2 { expr {$x2 * 0.005 - $inset} }
+        -2 { expr {$x1 * 0.005 + $inset} }
+    }
+}
+
+# resistor unit k: y of its axis, x of its left and right contacts
+proc ry {name k} {
+    global cy units
+    expr {$cy($name) - ($k - ($units($name) - 1) / 2.0) * 1.89}
+}
+
+proc rx {name side} {
+    global cx length
+    expr {$cx($name) + $side * ($length($name) / 2.0 + 0.9975)}
+}
+
+# m1 joining the contacts of units k1 and k2 on one side
+proc rjoin {name side k1 k2} {
+    set x [rx $name $side]
+    rect m1 [expr {$x - 1.05}] [ry $name $k2] [expr {$x + 1.05}] [ry $name $k1]
+}
+
+# shorted dummy: both contacts tied to the ring line beside it
+proc rdummy {name k ringy} {
+    foreach side {-1 1} {
+        set x [rx $name $side]
+        rect m1 [expr {$x - 1.05}] [ry $name $k] [expr {$x + 1.05}] $ringy
+    }
+}
+
+# ---------------------------------------------------------------- placement
+# Each call gives a name, the cell's lower-left corner, then w (one finger),
+# l and nf, or l and units for resistors. The tail control mirrors take the
+# bottom edge, which faces the input block's tails. Devices that share a
+# source and gate share one diffusion, with their drains in ABBA order.
+
+# tail control: xq24 and xq25, xq26; V-to-I: xq21, xr21, xq23 and xq22
+fet tail_n       nfet_01v8_lvt 0      0    8    4   16 viagl 100 viagr 100
+fet tail_p       pfet_01v8_lvt 72.28  0    8    4   16 viagl 100 viagr 100
+fet limiter      pfet_01v8_lvt 144.56 0    11.2 2   4  viagl 100 viagr 100
+res degen                      155.8  0    21   1      viagl 100
+fet floor        pfet_01v8_lvt 161.0  5.0  0.88 2   1  viagr 100
+fet vtoi         pfet_01v8_lvt 184.0  3.0  8    1   1  viagr 100
+
+# dV chains: xq2 and xq6, xq1 and xq5, the twelve-unit array, xrc, clamps
+fet chain_sink   nfet_01v8     0      13.0 8    8   8  viagl 100 viagr 100
+fet chain_source pfet_01v8_lvt 0      25.6 16   8   8  viagl 100 viagr 100
+res chain                      69.5   13.0 37   12     viagl 100 viagr 100
+res centre                     114.0  14.2 43   1      viagr 100
+fet clamp_lo     nfet_01v8     164.5  14.2 1    1   1  viagb 100
+fet clamp_hi     pfet_01v8     176.0  13.7 2    1   1  viagb 100
+res rref                       113.25 19.0 68   4      viagl 100 viagr 100
+
+# T2 as ABBA (A xq7, B xq8) and its sinks beside it (A xq9, B xq10)
+for {set k 0} {$k < 4} {incr k} {
+    fet t2_$k nfet_01v8_lvt [expr {113.25 + 7.46 * $k}] 29.0 5 0.5 8 viagb 100
+}
+for {set k 0} {$k < 4} {incr k} {
+    fet sink_$k nfet_01v8 [expr {145.5 + 3.43 * $k}] 29.5 4 2 1 viagb 100
+}
+
+# bottom fold: xq15 and xq16, cascodes as ABBA (A xq17, B xq18), xq19a/b
+fet mirror_n     nfet_01v8_lvt 116.76 37.5 4    4   16 viagb 100
+for {set k 0} {$k < 4} {incr k} {
+    fet cascn_$k nfet_01v8_lvt [expr {104.6 + 2.72 * $k}] 37.5 5 0.5 2 viagb 100
+}
+fet float_n      nfet_01v8_lvt 96.0   38.0 2.8  0.5 4  viagb 100
+
+# xq20a/b sit in a well of their own on rtl, like xq22 on xv
+fet float_p      pfet_01v8_lvt 90.0   37.3 5.6  0.5 4  viagl 100 viagr 100
+
+# top fold: cascodes as ABBAABBA (A xq13, B xq14), four rows of xq11 and xq12
+for {set k 0} {$k < 8} {incr k} {
+    fet cascp_$k pfet_01v8_lvt [expr {76.3 + 13.78 * $k}] 46.57 5 0.5 16 viagt 100
+}
+for {set r 0} {$r < 4} {incr r} {
+    fet mirror_p_$r pfet_01v8_lvt 78.21 [expr {54.03 + 9.66 * $r}] 8 3 32 viagl 100 viagr 100 viagb 100
+}
+
+# integrator: the generator stops at 30 um, so four 29.5 um squares
+place cint sky130_fd_pr__cap_mim_m3_1 0 45.0 0 w 29.5 l 29.5 nx 2 ny 2
+
+# ---------------------------------------------------------------- m4 buses
+# Buses run east-west in m4 over the devices, and m3 spines drop to them.
+
+set y_vss    2.65
+set y_vdd    3.895
+set y_vbp    7.345
+set y_vctlp  7.45
+set y_vctln  9.0
+set y_vc     12.0
+set y_vb     17.0
+set y_t2m    19.0
+set y_va     34.0
+set y_t2p    36.3
+set y_rbl    37.3
+set y_vint   44.21
+set y_rtl    45.6
+
+bus $y_vss    3.0      179.5
+bus $y_vdd    5.0      176.6
+bus $y_vbp    153.41   163.5
+bus $y_vctlp  55.0     137.0
+bus $y_vctln  64.0     184.835
+bus $y_vc     72.1125  178.125
+bus $y_vb     58.0     110.9075
+bus $y_t2m    40.0     132.165
+bus $y_va     58.0     110.9075
+bus $y_t2p    42.0     139.625
+bus $y_rbl    92.4     116.4
+bus $y_vint   14.69    110.3
+bus $y_rtl    91.0     123.0
+
+# ---------------------------------------------------------------- tail control
+
+set evens16 {0 2 4 6 8 10 12 14 16}
+m2bar [yrel tail_n -2.4] [concat [strips tail_n $evens16] [ring tail_n -2] [ring tail_n 2]]
+m2bar [yrel tail_n 0]    [strips tail_n {1 7 9 15}]
+m2bar [yrel tail_n 2.4]  [strips tail_n {3 5 11 13}]
+gatebar tail_n tail_n
+viastack 3.0 $y_vss 2 4
+vrun m3 3.0 $y_vss [yrel chain_sink -2.4]
+spine 64.0 [yrel tail_n 0] 2 $y_vctln
+gatetap tail_n 64.0 3
+vrun m3 64.0 $y_vctln [gy tail_n]
+viastack 55.0 $y_vctlp 2 4
+
+m2bar [yrel tail_p -1.2] [concat [strips tail_p $evens16] [ring tail_p -2] [ring tail_p 2]]
+m2bar [yrel tail_p 1.2]  [strips tail_p {1 3 5 7 9 11 13 15}]
+gatebar tail_p tail_p
+viastack 75.0 $y_vdd 2 4
+spine 137.0 [yrel tail_p 1.2] 2 $y_vctlp
+gatetap tail_p 137.0 3
+vrun m3 137.0 $y_vctlp [gy tail_p]
+
+# ---------------------------------------------------------------- V-to-I
+
+m2bar [yrel limiter -1.5] [concat [strips limiter {0 2 4}] [ring limiter -2] [ring limiter 2]]
+m2bar [yrel limiter 1.5]  [strips limiter {1 3}] [rx degen -1]
+gatebar limiter limiter
+spine 146.5 [yrel limiter -1.5] 2 $y_vdd
+gatespine limiter 153.41 $y_vbp
+
+# xs down to the resistor, xv from its far end up to xq22 and its well
+vrun m2 [rx degen -1] [yc degen] [yrel limiter 1.5] 0.19
+cut 1 [rx degen -1] [yc degen]
+cut 1 [rx degen 1] [yc degen]
+hrun m2 [yc degen] [rx degen 1] 183.5
+vrun m2 183.5 [yc degen] [yrel vtoi 0] 0.19
+m2bar [yrel vtoi 0] [list [sx vtoi 1] [ring vtoi 2]] 183.5
+spine [sx vtoi 0] 5.0 1 $y_vctln
+viastack 170.0 [ring degen 1] 1 4
+
+m2bar [yrel floor 0] [list [sx floor 1] [ring floor 2]]
+spine [sx floor 1] [yrel floor 0] 2 $y_vdd
+spine [sx floor 0] [yrel floor 0] 1 $y_vctln
+gatetap floor 163.5 4
+
+# ---------------------------------------------------------------- dV chains
+
+set evens8 {0 2 4 6 8}
+set odds8 {1 3 5 7}
+m2bar [yrel chain_sink -2.4] [concat [strips chain_sink $evens8] [ring chain_sink -2] [ring chain_sink 2]]
+m2bar [yrel chain_sink 0]    [strips chain_sink {1 7}]
+m2bar [yrel chain_sink 2.4]  [strips chain_sink {3 5}]
+gatebar chain_sink chain_sink
+cut 2 3.0 [yrel chain_sink -2.4]
+spine 58.0 [yrel chain_sink 0] 2 $y_vb
+spine 40.0 [yrel chain_sink 2.4] 2 $y_t2m
+
+m2bar [yrel chain_source -4] [concat [strips chain_source $evens8] [ring chain_source -2] [ring chain_source 2]]
+m2bar [yrel chain_source 0]  [strips chain_source {1 7}]
+m2bar [yrel chain_source 4]  [strips chain_source {3 5}]
+gatebar chain_source chain_source
+cut 3 5.0 $y_vdd
+vrun m3 5.0 $y_vdd 46.0
+cut 2 5.0 [yrel chain_source -4]
+spine 58.0 [yrel chain_source 0] 2 $y_va
+spine 42.0 [yrel chain_source 4] 2 $y_t2p
+
+# array units, top to bottom: dummy, xr3 xr4 xr5 xr1 xr6 xr7 xr2 xr8 xr9
+# xr10, dummy; the comparator and replica chains share one centroid
+set west [rx chain -1]
+set east [rx chain 1]
+rdummy chain 0 [ring chain 1]
+rdummy chain 11 [ring chain -1]
+rjoin chain 1 1 2
+rjoin chain 1 9 10
+rjoin chain -1 2 3
+rjoin chain -1 5 6
+rjoin chain -1 8 9
+foreach {k1 k2} {3 5 6 8} {
+    cut 1 [expr {$east - 0.7}] [ry chain $k1]
+    cut 1 [expr {$east - 0.7}] [ry chain $k2]
+    vrun m2 [expr {$east - 0.7}] [ry chain $k1] [ry chain $k2] 0.19
+}
+cut 1 [expr {$west + 0.7}] [ry chain 4]
+cut 1 [expr {$west + 0.7}] [ry chain 7]
+vrun m2 [expr {$west + 0.7}] [ry chain 4] [ry chain 7] 0.19
+spine [expr {$east + 0.5}] [ry chain 4] 1 $y_va
+spine [expr {$east + 0.5}] [ry chain 7] 1 $y_vb
+spine [expr {$west - 0.7}] [ry chain 1] 1 $y_t2p
+spine [expr {$west - 0.7}] [ry chain 10] 1 $y_t2m
+spine [expr {$west + 0.7}] [ry chain 7] 2 $y_vc
+spine 100.0 [ring chain -1] 1 $y_vss
+
+# centre feed and its clamps
+spine [rx centre 1] [yc centre] 1 $y_vc
+spine [sx clamp_lo 0] [yc clamp_lo] 1 $y_vdd
+spine [sx clamp_lo 1] [yc clamp_lo] 1 $y_vc
+cut 1 167.0 [ring clamp_lo -1]
+hrun m2 [ring clamp_lo -1] 167.0 170.0
+cut 2 170.0 [ring clamp_lo -1]
+vrun m3 170.0 [ring degen 1] [ring clamp_lo -1]
+cut 1 [sx clamp_hi 0] 16.4
+hrun m2 16.4 [sx clamp_hi 0] 179.5
+spine 179.5 16.4 2 $y_vss
+spine [sx clamp_hi 1] 15.2 1 $y_vc
+spine 176.6 [ring clamp_hi -1] 1 $y_vdd
+
+# R_ref: dummy, xrrefa, xrrefb, dummy
+rdummy rref 0 [ring rref 1]
+rdummy rref 3 [ring rref -1]
+rjoin rref -1 1 2
+rjoin rref 1 1 2
+
+# substrate ties of xrc, R_ref and T2
+vrun m3 143.0 $y_vss [ring t2_0 -1]
+cut 3 143.0 $y_vss
+foreach y [list [ring centre -1] [ring rref -1] [ring t2_0 -1]] { viastack 143.0 $y 1 3 }
+
+# ---------------------------------------------------------------- T2 and sinks
+
+set y_s2p [yrel t2_0 -1.8]
+set y_s2m [yrel t2_0 -0.6]
+set y_rnb [yrel t2_0 0.6]
+set y_rna [yrel t2_0 1.8]
+set y_sinks [yrel sink_0 0.6]
+m2bar $y_s2p [concat [strips t2_0 $evens8] [strips t2_3 $evens8] [sx sink_0 0] [sx sink_3 0]]
+m2bar $y_s2m [concat [strips t2_1 $evens8] [strips t2_2 $evens8] [sx sink_1 0] [sx sink_2 0]] [rx rref 1]
+m2bar $y_rnb [concat [strips t2_0 $odds8] [strips t2_3 $odds8]]
+m2bar $y_rna [concat [strips t2_1 $odds8] [strips t2_2 $odds8]] 120.0
+m2bar $y_sinks [concat [sx sink_0 1] [sx sink_1 1] [sx sink_2 1] [sx sink_3 1]]
+foreach k {0 3} { gatebar t2_$k t2_$k }
+foreach k {1 2} { gatebar t2_$k t2_$k -1 }
+gatebar sink_0 sink_3
+hrun m1 [ring t2_0 -1] [ring t2_0 -2] [ring t2_3 2] 0.115
+hrun m1 [ring sink_0 -1] [ring sink_0 -2] [ring sink_3 2] 0.115
+gatespine t2_0 [xc t2_0] $y_t2p
+gatespine t2_3 [xc t2_3] $y_t2p
+gatespine t2_1 [xc t2_1] $y_t2m -1
+gatespine t2_2 [xc t2_2] $y_t2m -1
+
+# R_ref ends up to the source rails
+viastack [rx rref -1] [yc rref] 1 3
+vrun m3 [rx rref -1] [yc rref] $y_s2p
+cut 2 [rx rref -1] $y_s2p
+viastack [rx rref 1] [yc rref] 1 3
+vrun m3 [rx rref 1] [yc rref] $y_s2m
+cut 2 [rx rref 1] $y_s2m
+
+# ---------------------------------------------------------------- folding
+
+set y_rpa [yrel mirror_n -1.3]
+set y_rpb [yrel mirror_n -0.1]
+set y_cbl [yrel cascn_0 0.6]
+set y_cin [yrel cascn_0 1.8]
+m2bar [yrel mirror_n 1.2] [strips mirror_n $evens16]
+m2bar $y_rpa [concat [strips mirror_n {1 7 9 15}] [strips cascn_0 {0 2}] [strips cascn_3 {0 2}]]
+m2bar $y_rpb [concat [strips mirror_n {3 5 11 13}] [strips cascn_1 {0 2}] [strips cascn_2 {0 2}]]
+m2bar $y_cbl [list [sx cascn_0 1] [sx cascn_3 1]] 116.4
+m2bar $y_cin [list [sx cascn_1 1] [sx cascn_2 1]]
+gatebar cascn_0 cascn_3
+hrun m1 [gy mirror_n] 116.21 [expr {[sx mirror_n 16] - 0.165}] 0.115
+hrun m1 [ring cascn_0 -1] [ring cascn_0 -2] [ring cascn_3 2] 0.115
+rect m1 115.6 [expr {[ring mirror_n -1] - 0.115}] 117.2 [expr {[ring mirror_n -1] + 0.115}]
+rect m1 100.3 [expr {[ring cascn_0 -1] - 0.115}] 105.1 [expr {[ring float_n -1] + 0.115}]
+vrun m3 150.0 $y_vss [yrel mirror_n 1.2]
+cut 3 150.0 $y_vss
+viastack 150.0 [ring sink_0 -1] 1 3
+cut 2 150.0 $y_sinks
+viastack 150.0 [ring mirror_n -1] 1 3
+cut 2 150.0 [yrel mirror_n 1.2]
+
+# rbl: bottom mirror gates, xq17 drains, floating source
+viastack 116.4 [expr {[gy mirror_n] + 0.05}] 1 3
+vrun m3 116.4 $y_rbl [expr {[gy mirror_n] + 0.05}]
+cut 2 116.4 $y_cbl
+cut 3 116.4 $y_rbl
+
+m2bar [yrel float_n -0.7] [strips float_n {0 2 4}]
+m2bar [yrel float_n 0.7]  [strips float_n {1 3}]
+gatebar float_n float_n
+spine 99.6 [yrel float_n -0.7] 2 $y_rbl
+spine 98.2 [yrel float_n 0.7] 2 $y_rtl
+
+m2bar [yrel float_p -1.2] [concat [strips float_p {0 2 4}] [ring float_p -2] [ring float_p 2]]
+m2bar [yrel float_p 1.2]  [strips float_p {1 3}]
+gatebar float_p float_p
+spine 92.4 [yrel float_p 1.2] 2 $y_rbl
+spine 91.0 [yrel float_p -1.2] 2 $y_rtl
+
+# ---------------------------------------------------------------- top mirror and cascodes
+
+set odds16 {1 3 5 7 9 11 13 15}
+set ca {}; set cb {}; set da {}; set db {}
+foreach k {0 3 4 7} {
+    lappend ca {*}[strips cascp_$k $evens16]
+    lappend da {*}[strips cascp_$k $odds16]
+}
+foreach k {1 2 5 6} {
+    lappend cb {*}[strips cascp_$k $evens16]
+    lappend db {*}[strips cascp_$k $odds16]
+}
+m2bar [yrel cascp_0 -1.8] $ca
+m2bar [yrel cascp_0 -0.6] $cb
+m2bar [yrel cascp_0 0.6]  $da
+m2bar [yrel cascp_0 1.8]  $db
+gatebar cascp_0 cascp_7
+hrun m1 [ring cascp_0 1] [ring cascp_0 -2] [ring cascp_7 2] 0.115
+
+# top mirror rows: drains in ABBA groups (A xq11, B xq12), mirrored row to row
+set evens32 {}
+for {set i 0} {$i <= 32} {incr i 2} { lappend evens32 $i }
+for {set r 0} {$r < 4} {incr r} {
+    set ma {}; set mb {}
+    for {set m 0} {$m < 16} {incr m} {
+        if {(($m % 4 == 0) || ($m % 4 == 3)) != ($r % 2)} {
+            lappend ma [sx mirror_p_$r [expr {2 * $m + 1}]]
+        } else {
+            lappend mb [sx mirror_p_$r [expr {2 * $m + 1}]]
+        }
+    }
+    m2bar [yrel mirror_p_$r -2.4] [concat [strips mirror_p_$r $evens32] [ring mirror_p_$r -2] [ring mirror_p_$r 2]]
+    m2bar [yrel mirror_p_$r 0]   $ma
+    m2bar [yrel mirror_p_$r 2.4] $mb
+    gatebar mirror_p_$r mirror_p_$r
+    cut 2 120.0 [yrel mirror_p_$r 0]
+    cut 2 121.0 [yrel mirror_p_$r 2.4]
+    gatetap mirror_p_$r 123.0 3
+}
+set top [ring mirror_p_3 1]
+set bottom [ring mirror_p_0 -1]
+vrun m1 [ring mirror_p_0 -2] $bottom $top 0.115
+vrun m1 [ring mirror_p_0 2] $bottom $top 0.115
+hrun m1 $bottom [ring mirror_p_0 -2] [ring mirror_p_0 2] 0.115
+
+# The cascode row and the mirror rows share one well. Their rings are bridged
+# in m1 rather than abutted, because unequal ring sides would leave
+# overlapping contact cuts.
+rect nwell 78.21 53.7 185.16 54.1
+foreach x {80.0 105.0 131.0 160.0 183.0} {
+    rect m1 $x [expr {[ring cascp_0 1] - 0.115}] [expr {$x + 1.0}] [expr {$bottom + 0.115}]
+}
+
+# rna, rnb and rtl spines through the cascodes, the mirror rows and T2
+vrun m3 120.0 $y_rna [yrel mirror_p_3 0]
+cut 2 120.0 $y_rna
+cut 2 120.0 [yrel cascp_0 -1.8]
+vrun m3 121.0 $y_rnb [yrel mirror_p_3 2.4]
+cut 2 121.0 $y_rnb
+cut 2 121.0 [yrel cascp_0 -0.6]
+vrun m3 123.0 $y_rtl [expr {[gy mirror_p_3] + 0.05}]
+cut 3 123.0 $y_rtl
+cut 2 123.0 [yrel cascp_0 0.6]
+
+# vint: cascode drains, xq18 drains, integrator top plate
+vrun m3 110.3 $y_cin [yrel cascp_0 1.8]
+cut 2 110.3 $y_cin
+cut 2 110.3 [yrel cascp_0 1.8]
+cut 3 110.3 $y_vint
+
+# vdd of the mirror rows to the integrator's bottom plate
+cut 2 [ring mirror_p_3 -2] [yrel mirror_p_3 -2.4]
+hrun m3 [yrel mirror_p_3 -2.4] 63.8 [ring mirror_p_3 -2] 0.21
+
+# ---------------------------------------------------------------- integrator
+# The generator joins only each column of the 2 x 2 array. The m3 gaps are
+# filled so that the bottom plates form one, and the top plates are tied
+# below the array.
+
+rect m3 31.36 45.6 32.56 106.6
+rect m3 0 75.5 63.92 76.7
+rect m4 14.69 44.0 15.21 45.0
+rect m4 47.25 44.0 47.77 45.0
+
+# ---------------------------------------------------------------- labels
+# vabn and vabp reach no device in this block and get pads of their own
+
+square m2 150.0 100.0 0.5
+square m2 155.0 100.0 0.5
+
+pin vdd    m4 10.0 $y_vdd
+pin vss    m4 10.0 $y_vss
+pin vsense m1 [rx centre -1] [yc centre]
+pin va     m4 80.0 $y_va
+pin vb     m4 80.0 $y_vb
+pin rna    m3 120.0 45.0
+pin rnb    m3 121.0 45.0
+pin rpa    m2 145.0 $y_rpa
+pin rpb    m2 145.0 $y_rpb
+pin vctl_n m4 100.0 $y_vctln
+pin vctl_p m4 100.0 $y_vctlp
+pin vcp    m1 131.0 [gy cascp_0]
+pin vcn    m1 110.0 [gy cascn_0]
+pin vabn   m2 150.0 100.0
+pin vabp   m2 155.0 100.0
+pin ibias  m1 152.0 [gy sink_0]
+pin vbp    m4 158.0 $y_vbp
+pin vt2    m1 $west [expr {([ry chain 5] + [ry chain 6]) / 2.0}]
+pin vcl_lo m1 [xc clamp_lo] [gy clamp_lo]
+pin vcl_hi m1 [xc clamp_hi] [gy clamp_hi]
+pin vbp_dv m1 [xc chain_source] [gy chain_source]
+pin vbn_dv m1 [xc chain_sink] [gy chain_sink]
+pin vint   m4 80.0 $y_vint
+pin vgate  m1 [xc vtoi] [gy vtoi]
+pin vfcn   m1 [xc float_n] [gy float_n]
+pin vfcp   m1 [xc float_p] [gy float_p]
+
+# bench probes, not ports
+pin t2p m4 80.0 $y_t2p 0
+pin t2m m4 80.0 $y_t2m 0
+pin s2p m2 130.0 $y_s2p 0
+pin s2m m2 130.0 $y_s2m 0
+
+# ---------------------------------------------------------------- output
+
+select top cell
+writeall force
+gds write r2r_gmloop
+quit -noprompt
