@@ -76,7 +76,7 @@ The notes below were met while corners and mismatch were closed on the schematic
 13. Replica offset against dV
 =============================
 
-The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff_hot over 30 samples, against 4.9, 6.9 and 4.5 % nominal. ``make budget`` (``r2r/budget.py``) reruns the gm sweep of one mismatch sample for 30 seeds with the mismatch of every device outside one group removed, by raising the ``mult`` of those instances to 1e8, which the kit's models use only to scale the mismatch draw. The columns give the worst variation over the seeds and the spread (sigma, in % of the mean gm) of the gm at each end of the range against mid-rail. The landed sources were run from a checkout of the commit before this work; both tables are at ss_cold.
+The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff_hot over 30 samples, against 4.9, 6.9 and 4.5 % nominal. ``make budget`` (``r2r/budget.py``) reruns the gm sweep of one mismatch sample for 30 seeds with the mismatch of every device outside one group removed, by raising the ``mult`` of those instances to 1e8, which the kit's models use only to scale the mismatch draw. The columns give the worst variation over the seeds and the spread (sigma, in % of the mean gm) of the gm at each end of the range against mid-rail. The landed figures come from the same run on a checkout of commit 9fcd023, the last before this work; both are at ss_cold.
 
 .. list-table::
    :header-rows: 1
@@ -87,7 +87,71 @@ The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff
      - Landed, worst %
      - Final, low end %
      - Final, worst %
-BUDGET_ROWS
+   * - all devices
+     - 6.01
+     - 24.43
+     - 1.19
+     - 6.49
+   * - replica nmos pair
+     - 2.12
+     - 12.60
+     - 0.79
+     - 4.89
+   * - replica pmos pair
+     - 3.95
+     - 19.39
+     - 0.69
+     - 4.35
+   * - nmos tails
+     - 2.56
+     - 15.89
+     - 0.61
+     - 5.09
+   * - pmos tails
+     - 0.83
+     - 9.20
+     - 0.29
+     - 4.39
+   * - main pairs
+     - 0.03
+     - 7.74
+     - 0.02
+     - 3.81
+   * - replica top fold
+     - 0.59
+     - 8.29
+     - 0.32
+     - 4.11
+   * - replica bottom fold
+     - 1.04
+     - 8.83
+     - 0.25
+     - 3.79
+   * - comparator T2 and R_ref
+     - 0.18
+     - 6.93
+     - 0.09
+     - 3.50
+   * - dV chains and clamps
+     - 0.28
+     - 9.54
+     - 0.05
+     - 3.84
+   * - V-to-I and control mirrors
+     - 0.06
+     - 7.04
+     - 0.03
+     - 3.47
+   * - summing stage
+     - 0.04
+     - 7.87
+     - 0.10
+     - 4.25
+   * - bias
+     - 0.31
+     - 9.12
+     - 0.16
+     - 4.17
 
 The replica pairs dominate, as the plan's review foresaw, followed by the nmos tails and the replica fold mirrors. The main pairs, T2, R_ref and the dV chain move only the level of G0, which the variation does not see. The cheapest mix was, in order:
 
@@ -174,6 +238,60 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
 
 ``make crossings`` runs each block's shortest bench at the six crossings of the supply, temperature and passives that the specification's ranges allow, on the schematic. The table gives the worst figure of each row; the crossing corners are ss_cold (ss, 1.71 V, -40 C, high R and C), ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C), ff_rchigh_cold and ff_rchigh_hot (ff, 1.71 V, high R and C).
 
-CROSSINGS_TABLE
+The table below gives the worst figure of each row at each crossing, from ``make crossings`` run on the cells as committed with this note (schematic netlists).
 
-Two cases stay open and are listed in the pending list. The unity-gain frequency at 1.65 V falls below 8 MHz at ff, 1.71 V, 105 C: with out 60 mV below vdd the output pmos is in deep triode, the output stage has no gain, and the loop gain at 100 kHz drops to 30 dB. A wider output pmos made it worse (7.3 MHz at ff_low_hot), because its triode resistance fell with its width. The chain source of the replica's dV loses saturation at 1.65 V at the hot 1.71 V crossings (note 26); the gm row still holds there.
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 12 12 12 12 12
+
+   * - Row (limit)
+     - ss_cold
+     - ff_low_hot
+     - ss_rclow_cold
+     - ss_rclow_hot
+     - ff_rchigh_cold
+     - ff_rchigh_hot
+   * - gm variation, % (at most 10)
+     - 3.37
+     - 5.63
+     - 3.60
+     - 6.62
+     - 4.66
+     - 9.56
+   * - unity-gain bandwidth, MHz (at least 8)
+     - 11.4
+     - 7.66
+     - 15.9
+     - 11.1
+     - 8.82
+     - 5.43
+   * - phase margin at gain 1, deg (at least 55)
+     - 71.3
+     - 63.4
+     - 62.2
+     - 62.2
+     - 73.4
+     - 71.9
+   * - gm loop phase margin, deg (at least 45)
+     - 65.2
+     - 58.8
+     - 65.6
+     - 63.2
+     - 59.2
+     - 59.1
+   * - loop-gain phase margin at gains 2 and 4, deg (at least 45)
+     - 61.6
+     - 56.0
+     - 56.8
+     - 55.8
+     - 61.2
+     - 61.5
+   * - saturation margin, mV (at least 30, project row)
+     - 36.6
+     - -35.8
+     - 14.4
+     - -23.4
+     - 31.9
+     - -7.66
+
+Two cases stay open and are listed in the pending list. The unity-gain frequency at 1.65 V falls below 8 MHz at ff, 1.71 V, 105 C: with out 60 mV below vdd the output pmos is in deep triode, the output stage has no gain, and the loop gain at 100 kHz drops to 30 dB. A wider output pmos made it worse (7.3 MHz at ff_low_hot), because its triode resistance fell with its width. The chain source of the replica's dV loses saturation at 1.65 V at the hot 1.71 V crossings (note 26); the gm row still holds there, at 9.6 % with high resistors.
