@@ -295,3 +295,8 @@ The table below gives the worst figure of each row at each crossing, from ``make
      - -7.66
 
 Two cases stay open and are listed in the pending list. The unity-gain frequency at 1.65 V falls below 8 MHz at ff, 1.71 V, 105 C: with out 60 mV below vdd the output pmos is in deep triode, the output stage has no gain, and the loop gain at 100 kHz drops to 30 dB. A wider output pmos made it worse (7.3 MHz at ff_low_hot), because its triode resistance fell with its width. The chain source of the replica's dV loses saturation at 1.65 V at the hot 1.71 V crossings (note 26); the gm row still holds there, at 9.6 % with high resistors.
+
+28. What extraction moved
+=========================
+
+With r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and the bias and gain network still schematic, ``make test`` on the sources of this note moved the figures against ``signoff sim`` of the schematic on commit 4f7741d, whose blocks still carried estimated wire loads, as follows. The phase margin at 1.65 V and ff_hot fell from 61.1 to 58.6 deg and the gain-2 loop margin from 56.6 to 54.1 deg. The least unity-gain frequency fell from 11.3 to 10.6 MHz (ss_cold, 1.65 V), the slowest settling rose from 183 to 186 ns, the worst noise from 24.25 to 24.29 nV/rtHz, and start-up at ss_cold from 3.26 to 3.31 us. The gm rows barely moved (tt 2.63 %, ff_hot 4.18 to 4.17 %); the worst mismatch sample rose from 6.1 to 6.6 % at tt and from 6.9 to 7.3 % at ff_hot. The drawn input block puts 1.6 to 2.2 pF on vinn, above the plan's 1.5 pF for the gain-2 tap pole, which the gain-2 margin above already includes. Magic counts metal4 over metal3 across each Miller capacitor, about 54 fF on top of the capacitor's own model.

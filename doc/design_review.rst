@@ -5,7 +5,7 @@ Design review
 1. Findings on the plan
 =======================
 
-The plan was reviewed against the specification before design work, by worked cases (headroom, range, stability, start-up, logic sequences and run time) with hand calculations and small numerical models. Eleven faults were found and the plan was fixed for each. The table below gives each failing case, its severity, the fix and the run of this repository that covers it. The figures in the last column are from the schematic sign-off run (``signoff run signoff/r2r_driver.toml``).
+The plan was reviewed against the specification before design work, by worked cases (headroom, range, stability, start-up, logic sequences and run time) with hand calculations and small numerical models. Eleven faults were found and the plan was fixed for each. The table below gives each failing case, its severity, the fix and the run of this repository that covers it. The figures in the last column of sections 1 and 2 are from the sign-off run of the first circuit, on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +24,8 @@ The plan was reviewed against the specification before design work, by worked ca
    * - 2
      - Replica offset enters gm as (Vos_n - Vos_p) / dV, 5 to 7 % sigma, which no nominal corner shows.
      - high
-     - Project stretch row over 30 mismatch samples at tt; chopping is left for the mismatch work.
-     - gm_variation_mismatch (3.0 to 19.8 % over 30 samples, 9 above 10 %, open)
+     - Project row over 30 mismatch samples; the replica was enlarged and doubled without chopping (case 16).
+     - gm_variation_mismatch, 30 samples at every corner
    * - 3
      - I_dv drawn from the feedback tap moves out by tens of mV at gain 4 and starves at 0.15 V.
      - high
@@ -89,8 +89,8 @@ A second reading of the plan and the specification gave four more cases. Each is
    * - 12
      - Replica offset alone gives 6 % sigma at 1.5 mV and dV = 35 mV, so a mismatch run misses 10 % with high probability, and a chopper from clk/2 cannot average a loop that settles in 150 ns.
      - high
-     - Held. The mismatch row is printed in every run. Device area for 0.5 mV a type (about 950 um2 a p device) would put several pF on inp and vinn, because the replica must stay a full-size copy of the main pairs, so the case stays open.
-     - gm_variation_mismatch (9 of 30 samples above 10 %)
+     - Closed by case 16. Chopping from clk was not built: the specification takes gm from an AC sweep, which sees one frozen chop phase.
+     - gm_variation_mismatch, 30 samples at every corner
    * - 13
      - AC decks linearise about the reset state, so the gain-2 and gain-4 margin rows would measure gain 1.
      - high
@@ -106,3 +106,58 @@ A second reading of the plan and the specification gave four more cases. Each is
      - medium
      - The pin table states that a gain change takes two rising clk edges and that clk must not stop between them.
      - pin table of the README; the logic bench is not built yet
+
+3. Review of the first circuit
+==============================
+
+The landed schematic was read device by device, and its operating points and benches were run at tt, ss_cold and ff_hot. The table below gives each case found, its severity, the fix and the row of the sign-off run that covers it. Figures in the last column are from ``make test`` on the sources of this table, with r2r_input, r2r_classab and r2r_gmloop extracted and the other blocks schematic; the saturation row runs on the schematic in its own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - gm variation over 30 mismatch samples: worst 19.8 % at tt (9 of 30 above 10 %), 24.4 % at ss_cold, 13.7 % at ff_hot, from the replica offset over dV.
+     - high
+     - Budget by device group (design note 13); pairs at n 160/1 and p 320/2, a replica of two copies of each pair device and tail, tails at W/L 64/4 and 128/4, longer replica fold mirrors, the dV chain and centre of design notes 14 and 15.
+     - gm_variation_mismatch, 30 samples at every corner, no longer a stretch row (7.3 % worst, ff_hot)
+   * - 17
+     - At ss_cold the feeds of the two gate-bias stacks (xmb26, xmb10) sit at 57 and 67 mV, in triode, and carry 5.4 and 6.0 uA instead of 10; the floating source's pmos half carries 2.0 uA.
+     - medium
+     - Stack pmos copies with their wells on their sources, wider class-AB and floating-source devices, feeds on their own low-density references (design note 20).
+     - saturation_margin at ss_cold (every bias reference 124 mV or more out of triode at 1.71 V and -40 C)
+   * - 18
+     - At ff_hot the replica cascode xq13 sits 52 mV into triode at 0.15 V, xm8 35 mV and xm7 20 mV.
+     - low
+     - 160 um top cascodes near weak inversion, top mirrors at 42/1 and 512/3, and both cascode biases from one low-W/L diode each, which track the mirrors and not the resistor corner (design note 22).
+     - saturation_margin (36.6 mV worst, ss_cold, 1.65 V); every cascode 30 mV or more at the six crossings too
+   * - 19
+     - No run shows which devices leave saturation at the corners.
+     - medium
+     - Saturation bench: smallest Vds - Vdsat over the listed devices, with each exclusion and its reason in the deck, as a project row of at least 30 mV, run on the schematic in its own configuration because it reads device probes.
+     - saturation_margin in signoff/r2r_saturation.toml, every corner at 0.15, 0.9 and 1.65 V
+   * - 20
+     - Noise 28.1 nV/rtHz at ff_hot and 1.65 V against 30, half of it from the bottom fold mirror, and the contributor list leaves out resistors.
+     - medium
+     - Bottom mirror in strong inversion on a higher fold, G0 near 300 uS with 1.3 pF Miller capacitors (design note 17); resistors in the contributor list, with a test.
+     - input_noise (24.3 nV/rtHz worst, ff_hot, 1.65 V)
+   * - 21
+     - The replica centre at gains 2 and 4 rests on a loaded sense tap that no run measures.
+     - medium
+     - gm sweep with the gain 2 and gain 4 selects over the range each input reaches.
+     - gm_variation_gains (4.1 % worst, ff_hot, gain 2)
+   * - 22
+     - The corner crossings were never run.
+     - medium
+     - ``make crossings`` runs each block's shortest bench at six crossings (design note 27); the cascode biases were mended there (case 18). Two cases stay listed: the unity-gain frequency at 1.65 V at ff, 1.71 V, 105 C, and the chain source at the hot and low-resistor 1.71 V crossings.
+     - crossings table in the design notes; pending list
+   * - 23
+     - startup and gmloop read @m device currents, which extraction renumbers.
+     - medium
+     - startup times the tail control voltages vctl_n and vctl_p into 2 mV of their operating points; gmloop takes T2's degeneration from its gate and source nets, which the drawn block labels.
+     - startup_time and gm_loop_phase_margin on the extracted netlists (3.3 us and 59.0 deg worst)

@@ -1,8 +1,8 @@
 # r2r_driver
 
-r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: full-size replicas of the input pairs are unbalanced by a centred dV, a degenerated comparator pair (T2) takes four times dV across R_ref, and their difference is integrated into the tail current of all four pairs.
+r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: a replica of two copies of each input pair device is unbalanced by a centred dV, a degenerated comparator pair (T2, in two halves) takes four times dV across R_ref, and their difference is integrated into the tail current of every pair.
 
-Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. Nothing is drawn yet, so every figure below comes from the schematic.
+Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads.
 
 ## 1. Block diagram
 
@@ -39,33 +39,47 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the three corners (tt 1.8 V 27 C, ss_cold 1.71 V -40 C with high passives, ff_hot 1.89 V 105 C with low passives) and the common modes or gains that the row names. All figures are from the schematic netlists, in one run of `make test` (`signoff run signoff/r2r_driver.toml`) on the sources of this commit.
+The table below gives the worst figure of every row over the three corners (tt 1.8 V 27 C, ss_cold 1.71 V -40 C with high passives, ff_hot 1.89 V 105 C with low passives) and the common modes or gains that the row names. The figures come from one run of `make test` on the sources of this commit, and CI repeats it on a fresh clone. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic; signoff labels such runs schematic because two blocks are not drawn. The saturation row runs on the schematic in its own configuration.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| gm variation over 0.15 to 1.65 V | at most 10 % | 6.9 % | ss_cold (tt 4.9, ff_hot 4.5) | met |
-| unity-gain bandwidth, 10 pF | at least 8 MHz | 11.3 MHz | ss_cold, 1.65 V | met |
-| phase margin at gain 1 | at least 55 deg | 65.9 deg | tt, 1.65 V | met |
-| settling to 1 mV, 0.5 V step | at most 400 ns | 148 ns | ss_cold, from 0.15 V | met |
-| input noise at 1 MHz | at most 30 nV/rtHz | 28.1 nV/rtHz | ff_hot, 1.65 V | met |
-| offset sigma, 30 samples | at most 4 mV | 2.56 mV | tt, 0.15 V | met |
-| total power | at most 2 mW | 1.02 mW | tt, 0.15 V | met |
-| gm loop phase margin | at least 45 deg | 86.0 deg | tt, 0.9 V | met |
-| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 75.7 deg | ff_hot, gain 2 | met |
-| start-up after a 1 us supply ramp | at most 5 us | 1.18 us | ss_cold | met |
-| function at tt, gains 1, 2 and 4 | at most 10 mV | 0.33 mV | tt | met |
-| function at every corner | at most 10 mV | 1.87 mV | ff_hot | met |
+| gm variation over 0.15 to 1.65 V | at most 10 % | 4.17 % | ff_hot (tt 2.63, ss_cold 3.41) | met |
+| unity-gain bandwidth, 10 pF | at least 8 MHz | 10.6 MHz | ss_cold, 1.65 V | met |
+| phase margin at gain 1 | at least 55 deg | 58.6 deg | ff_hot, 1.65 V | met |
+| settling to 1 mV, 0.5 V step | at most 400 ns | 185 ns | ss_cold, from 0.15 V | met |
+| input noise at 1 MHz | at most 30 nV/rtHz | 24.3 nV/rtHz | ff_hot, 1.65 V | met |
+| offset sigma, 30 samples | at most 4 mV | 2.75 mV | tt, 1.65 V | met |
+| total power | at most 2 mW | 1.35 mW | tt, 0.15 V | met |
+| gm loop phase margin | at least 45 deg | 59.0 deg | ff_hot, 0.9 V | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 54.1 deg | ff_hot, gain 2 | met |
+| start-up after a 1 us supply ramp | at most 5 us | 3.31 us | ss_cold | met |
+| function at tt, gains 1, 2 and 4 | at most 10 mV | 1.21 mV | tt | met |
+| function at every corner | at most 10 mV | 3.50 mV | ff_hot | met |
 | model settling agreement | at most 15 % | none | | not built |
 | logic bench, setup and hold slack, route violations | | none | | not built |
-| gm variation at tt (stretch) | at most 5 % | 4.9 % | tt | met |
-| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -53.0 dBc | tt | missed |
-| gm variation, 30 mismatch samples at tt (project, stretch) | at most 10 % | 19.8 % | tt, 9 of 30 samples above 10 % | missed |
+| gm variation at tt (stretch) | at most 5 % | 2.63 % | tt | met |
+| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -44.8 dBc | tt | missed |
+| gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.33 % | ff_hot sample 8 (tt 6.65, ss_cold 5.89) | met |
+| gm variation at gains 2 and 4 (project) | at most 10 % | 4.07 % | ff_hot, gain 2 | met |
+| smallest Vds - Vdsat, schematic (project) | at least 30 mV | 36.6 mV | ss_cold, 1.65 V | met |
 
-Every missed row and every part not built yet stands in `signoff/pending` with its reason, and the test command prints that list. Until the model, the logic bench and flow, the layouts and the planted faults exist, the verdict is SIGNOFF OPEN.
+The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's KLayout deck) and LVS, and each has one row on the block alone:
 
-## 4. Commands
+| Block | Area | Wiring capacitance | Row | Worst |
+|-------|------|--------------------|-----|-------|
+| r2r_input | 25438 um2 | 3811 fF | vinn capacitance, at most 2.5 pF | 2.18 pF, ss_cold, 1.65 V |
+| r2r_classab | 4960 um2 | 656 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.24 to 1.58 pF |
+| r2r_gmloop | 20054 um2 | 2472 fF | replica dV, 25 to 45 mV | 29.1 mV, ff_hot |
 
-The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+Every missed row and every part not built yet stands in `signoff/pending` with its reason, and the test command prints that list. Until the model, the logic bench and flow and their faults exist, the verdict of signoff/r2r_driver.toml is SIGNOFF OPEN; the other four configurations end SIGNOFF PASS. Two cases of the corner crossings (`make crossings`, outside CI) stay listed there too.
+
+## 4. Layout
+
+Each core block is drawn by one Magic Tcl script in layout/ from the kit's device generators, which places and wires its own units; `make layout` builds them into build/layout. The input block holds the nmos and pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, and the tails interdigitated beside them. The pictures are doc/r2r_input_layout.png, doc/r2r_classab_layout.png and doc/r2r_gmloop_layout.png (`make layout-png`).
+
+## 5. Commands
+
+The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, the main job (the whole driver with its logic at the typical corner, through `signoff sim`) is:
 
@@ -73,20 +87,23 @@ On a fresh machine, the main job (the whole driver with its logic at the typical
 make sim
 ```
 
-The tests (measurement code, then the whole sign-off run, which passes on SIGNOFF PASS or SIGNOFF OPEN only) are:
+The tests (measurement code, then the layouts and the whole sign-off run of every configuration in signoff/, which passes on SIGNOFF PASS or SIGNOFF OPEN only) are:
 
 ```
 make test
 ```
 
-## 5. Layout of the repository
+Longer records run outside CI: `make crossings` (each block's shortest bench at the corner crossings) and `make budget` (the mismatch budget of the gm sweep by device group, `BUDGET_CORNER=tt` for another corner).
+
+## 6. Layout of the repository
 
 | Folder    | Contents |
 |-----------|----------|
 | cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver; r2r_fbnet.spice is written by r2r_fbnet.py |
+| layout/   | one Magic script a drawn block, and the picture script |
 | rtl/      | r2r_ctrl and its d_cosim shell |
-| benches/  | one ngspice deck a bench |
-| r2r/      | measurement code that turns bench records into figures |
-| tests/    | tests of the measurement code |
-| signoff/  | sign-off configuration, locked limits and the pending list |
-| doc/      | design review and design notes |
+| benches/  | one ngspice deck a bench, and the corner-crossings configuration |
+| r2r/      | measurement code that turns bench records into figures, and the mismatch budget |
+| tests/    | tests of the measurement code, and the planted faults |
+| signoff/  | sign-off configurations (the driver, the saturation bench and each drawn block), locked limits and the pending list |
+| doc/      | design review, design notes and layout pictures |
