@@ -76,7 +76,7 @@ The notes below were met while corners and mismatch were closed on the schematic
 13. Replica offset against dV
 =============================
 
-The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff_hot over 30 samples, against 4.9, 6.9 and 4.5 % nominal. ``make budget`` (``r2r/budget.py``) reruns the gm sweep of one mismatch sample for 30 seeds with the mismatch of every device outside one group removed, by raising the ``mult`` of those instances to 1e8, which the kit's models use only to scale the mismatch draw. The columns give the worst variation over the seeds and the spread (sigma, in % of the mean gm) of the gm at each end of the range against mid-rail. The landed figures come from the same run on a checkout of commit 9fcd023, the last before this work; both are at ss_cold.
+The project's mismatch row read 19.8 % at tt, 24.4 % at ss_cold and 13.7 % at ff_hot over 30 samples, against 4.9, 6.9 and 4.5 % nominal. ``make budget`` (``r2r/budget.py``) reruns the gm sweep of one mismatch sample for 30 seeds with the mismatch of every device outside one group removed, by raising the ``mult`` of those instances to 1e8, which the kit's models use only to scale the mismatch draw. The columns give the worst variation over the seeds and the spread (sigma, in % of the mean gm) of the gm at each end of the range against mid-rail. The landed figures come from the same run on a checkout of commit 9fcd023, the last before this work; both are at ss_cold. In both runs the pattern of the dV-chain group also took in the V-to-I's degeneration resistor xr21, which its own group holds too; that group's spread is 0.03 % or less, so the rows are left as run, and the script's pattern now leaves xr21 to the V-to-I group alone.
 
 .. list-table::
    :header-rows: 1

@@ -31,7 +31,7 @@ GROUPS = {
     "replica top fold": [r"r2r_gmloop\.xq1[1-4]"],
     "replica bottom fold": [r"r2r_gmloop\.xq1[5-8]"],
     "comparator T2 and R_ref": [r"r2r_gmloop\.x(q7|q8|q9|q10|rref)\S*"],
-    "dV chains and clamps": [r"r2r_gmloop\.x(q[1-6][ab]?|r[0-9]+|rc)"],
+    "dV chains and clamps": [r"r2r_gmloop\.x(q[1-6][ab]?|r([1-9]|1[0-8])|rc)"],
     "V-to-I and control mirrors": [r"r2r_gmloop\.x(q2[1-6]|r21)"],
     "summing stage": [r"r2r_classab\.\S+"],
     "bias": [r"r2r_bias\.\S+"],
