@@ -11,7 +11,7 @@ BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl layout layout-png sim test pytest signoff budget crossings clean
+.PHONY: all rtl layout layout-png sim test pytest signoff budget crossings model-records python-packages clean
 
 all: rtl
 
@@ -55,7 +55,14 @@ layout-png: layout
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-pytest:
+# Python packages that the scripts import, into the running Python
+PYTHON_PACKAGES := numpy pytest
+PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
+
+python-packages:
+	$(PIP) $(PYTHON_PACKAGES)
+
+pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/ is run whole. Only SIGNOFF PASS is
@@ -63,7 +70,7 @@ pytest:
 # which is printed with the runs.
 CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
 
-signoff: rtl layout
+signoff: rtl layout python-packages
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/signoff.$$config.log 2>&1; \
@@ -85,6 +92,19 @@ budget: rtl
 # supply, slow and cold, fast and hot, and passives against transistors.
 crossings: rtl
 	$(SIGNOFF) run benches/crossings.toml
+
+# Long records of the model, outside CI: settling from every start level
+# and the settled output error over the whole range, into the documents
+MODEL_CORNER  ?= tt
+MODEL_RECORDS := $(BUILD)/model_records
+MODEL_RUN     := $(MODEL_RECORDS)/spec/model/$(MODEL_CORNER)
+
+model-records: rtl layout python-packages
+	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RECORDS)
+	$(PYTHON) -m r2r.model_bench --records $(MODEL_RECORDS)/records.csv --folder $(MODEL_RECORDS)/long \
+	    --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice
+	$(PYTHON) -m r2r.model_bench --report $(MODEL_RECORDS)/records.csv doc/model_records.rst \
+	    "signoff sim of the model bench at $(MODEL_CORNER) (extracted core blocks)"
 
 test: pytest signoff
 

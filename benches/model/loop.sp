@@ -1,0 +1,63 @@
+* loop.sp  amplifier loop gain with the gm loop running or held
+* ---------------------------------------------------------------------------
+* Double injection at vinn as in the open-loop bench, at the gain that the
+* selects give. With hold = 1 the V-to-I input and the integrator sit at
+* vgate_hold, the integrator's level at the start of a step, so the tails
+* carry the currents that they had there.
+
+.param vdd = 1.8  vcm = 0.9  gain = 1  hold = 0  vgate_hold = 0.9
+.param acv = 1  aci = 0
+
+vdd   vdd 0 {vdd}
+ibias vdd ibias 10u
+vsrc  src 0 {vcm}
+rsrc  src inp 1k
+
+vsel0 sel0 0 {gain == 1 ? vdd : 0}
+vsel1 sel1 0 {gain == 2 ? vdd : 0}
+vsel2 sel2 0 {gain == 4 ? vdd : 0}
+
+xdut  vdd 0 inp out ibias sel2 sel1 sel0 vinn vfb vint vgate r2r_analog
+cload out 0 10p
+
+* gm loop running or held
+* cfreeze keeps the integrator still at AC in both cases.
+rrun    vint  vgate {hold > 0.5 ? 1e12 : 1e-3}
+vhold   held  0     {vgate_hold}
+rheld   held  vgate {hold > 0.5 ? 1e-3 : 1e12}
+rint    held  vint  {hold > 0.5 ? 1e-3 : 1e12}
+cfreeze vint  0     1
+
+vinj  vinn vfb dc 0 ac {acv}
+iinj  0 vfb dc 0 ac {aci}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(vgate) v(vint) v(out) v(xdut.vctl_n) v(xdut.vctl_p)
+print v(xdut.dna) v(xdut.dnb) v(xdut.dpa) v(xdut.dpb) v(xdut.va) v(xdut.vb)
+print v(xdut.rna) v(xdut.rnb) v(xdut.rpa) v(xdut.rpb)
+* DC current through the selected feedback switch into the pairs' gates
+print i(vinj)
+ac dec 20 1 1g
+let vxr = real(v(vinn))
+let vxi = imag(v(vinn))
+let vyr = real(v(vfb))
+let vyi = imag(v(vfb))
+wrdata vinj.dat vxr vxi vyr vyi
+
+alterparam acv = 0
+alterparam aci = 1
+reset
+ac dec 20 1 1g
+let ix = -i(vinj)
+let iy = 1 - ix
+let ixr = real(ix)
+let ixi = imag(ix)
+let iyr = real(iy)
+let iyi = imag(iy)
+wrdata iinj.dat ixr ixi iyr iyi
+.endc
+
+.end

@@ -1,0 +1,357 @@
+# ---------------------------------------------------------------------------
+# model_bench.py  block runs for the model and its transistor check
+# ---------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from r2r import measure, model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches"
+LEVELS = (0.15, 0.65, 1.15, 1.65)
+STARTS = (0.15, 0.65, 1.15)
+STEP = 0.5
+NOISE_LEVEL = 0.9
+SOURCE_OHM = 1e3
+
+# ngspice settings for every run: one thread, the kit's HSPICE syntax
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class BenchError(RuntimeError):
+    """A block run failed or printed less than it must."""
+
+
+# ---------------------------------------------------------------- runs
+
+class Runner:
+    """Writes each block deck into a folder of its own under the bench's
+    folder, with the corner's header and netlist, and runs ngspice there."""
+
+    def __init__(self, folder, header, netlist, vdd):
+        self.folder = Path(folder)
+        self.header = Path(header)
+        self.netlist = Path(netlist)
+        self.vdd = vdd
+        for path in (self.header, self.netlist):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing")
+
+    def run(self, name, deck, **parameters):
+        folder = self.folder / name
+        folder.mkdir(parents=True, exist_ok=True)
+        body = (DECKS / deck).read_text().split("\n", 1)[1]
+        body = re.sub(r"(?m)^\.include .*$", "", body)
+        body = re.sub(r"(?m)^\.end\s*$", "", body)
+        lines = [f"* {name}: {deck}",
+                 f".include {self.header}",
+                 f".include {self.netlist}",
+                 f".include {ROOT / 'cells' / 'r2r_analog.spice'}",
+                 body,
+                 f".param vdd={self.vdd}"]
+        lines += [f".param {key}={value:.10g}" for key, value in parameters.items()]
+        lines.append(".end")
+        (folder / "run.sp").write_text("\n".join(lines) + "\n")
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        with open(folder / "run.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
+                                  stderr=subprocess.STDOUT, env=dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
+        text = (folder / "run.log").read_text()
+        if done.returncode != 0 or re.search(r"(?mi)^\s*error", text):
+            raise BenchError(f"{folder}/run.log: ngspice failed")
+        return folder
+
+
+def printed(folder, name):
+    text = (Path(folder) / "run.log").read_text()
+    found = re.findall(rf"(?m)^{re.escape(name)}\s*=\s*(\S+)", text)
+    if not found:
+        raise BenchError(f"{folder}/run.log does not print {name}")
+    return float(found[-1])
+
+
+def record(folder, name):
+    path = Path(folder) / name
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    return np.loadtxt(path, skiprows=1, ndmin=2)
+
+
+def loop_gain(folder):
+    vinj = record(folder, "vinj.dat")
+    iinj = record(folder, "iinj.dat")
+    vx, vy = vinj[:, 1] + 1j * vinj[:, 2], vinj[:, 3] + 1j * vinj[:, 4]
+    ix, iy = iinj[:, 1] + 1j * iinj[:, 2], iinj[:, 3] + 1j * iinj[:, 4]
+    return vinj[:, 0], measure.double_injection(vx, vy, ix, iy)
+
+
+# ---------------------------------------------------------------- parameters
+
+OPERATING = ("v(vgate)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.dna)", "v(xdut.dnb)",
+             "v(xdut.dpa)", "v(xdut.dpb)", "v(xdut.rna)", "v(xdut.rnb)", "v(xdut.rpa)",
+             "v(xdut.rpb)", "v(xdut.va)", "v(xdut.vb)", "i(vinj)")
+
+
+def running_loops(runner):
+    """Operating point and loop gain with the gm loop running, at each level."""
+    found = {}
+    for level in LEVELS + (NOISE_LEVEL,):
+        folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
+        point = {name: printed(folder, name) for name in OPERATING}
+        frequency, gain = loop_gain(folder)
+        found[level] = (point, model.fit_loop(frequency, gain), abs(gain[0]))
+    return found
+
+
+def step_parameters(runner, loops, start, stop):
+    """Held loop, slew rate and gm loop recovery of one step."""
+    begin, _, _ = loops[start]
+    end, _, _ = loops[stop]
+    tag = f"{start}_{stop}"
+
+    folder = runner.run(f"held_{tag}", "model/loop.sp", vcm=stop, hold=1, vgate_hold=begin["v(vgate)"])
+    held = model.fit_loop(*loop_gain(folder))
+
+    # open-loop slope where out crosses the middle of the step
+    folder = runner.run(f"slew_{tag}", "model/slew.sp", vstart=start, vstop=stop, vgate_hold=begin["v(vgate)"])
+    trace = record(folder, "slew.dat")
+    time, out = trace[:, 0], trace[:, 1] * math.copysign(1, stop - start)
+    middle = 0.5 * (start + stop) * math.copysign(1, stop - start)
+    crossed = np.flatnonzero((time > 11e-9) & (out > middle))
+    if len(crossed) == 0 or crossed[0] == 0:
+        raise BenchError(f"{folder}: out never crosses the middle of the step")
+    k = crossed[0]
+    slew_rate = (out[k] - out[k - 1]) / (time[k] - time[k - 1])
+
+    folder = runner.run(f"recover_{tag}", "model/recover.sp", vstart=start, vstop=stop)
+    trace = record(folder, "recover.dat")
+    recovery_time, share = model.recovery_share(
+        trace[:, 0] - 10e-9, [trace[:, 2], trace[:, 3]],
+        [begin["v(xdut.vctl_n)"], begin["v(xdut.vctl_p)"]],
+        [end["v(xdut.vctl_n)"], end["v(xdut.vctl_p)"]])
+    return held, slew_rate, recovery_time, share
+
+
+def transistor_settling(runner, start):
+    folder = runner.run(f"step_{start}", "model/step.sp", vstart=start)
+    trace = record(folder, "step.dat")
+    rising, _ = measure.settling_time(trace[:, 0], trace[:, 1], 20e-9, 720e-9)
+    falling, _ = measure.settling_time(trace[:, 0], trace[:, 1], 720e-9, 1420e-9)
+    return rising, falling
+
+
+# ---------------------------------------------------------------- figures
+
+def settling(runner, loops, figures):
+    worst = 0.0
+    for start in STARTS:
+        stop = start + STEP
+        modelled = []
+        for first, second in ((start, stop), (stop, start)):
+            held, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
+            time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share)
+            modelled.append(model.settling_time(time, out, STEP))
+            figures[f"slew_v_per_us_{first}_{second}"] = slew_rate / 1e6
+        transistors = transistor_settling(runner, start)
+        for direction, model_s, tran_s in zip(("rise", "fall"), modelled, transistors):
+            figures[f"settle_model_ns_{start}_{direction}"] = model_s * 1e9
+            figures[f"settle_tran_ns_{start}_{direction}"] = tran_s * 1e9
+
+        # the settling bench's figure: the slower of the two steps
+        model_s, tran_s = max(modelled), max(transistors)
+        error = 100 * abs(model_s - tran_s) / tran_s
+        figures[f"settle_err_pct_{start}"] = error
+        worst = max(worst, error)
+    figures["settle_err_pct"] = worst
+
+
+def open_loop(runner, loops, setting, level, ratio):
+    """Open-loop gain A0 = L(0) / beta and the DC current through the switch,
+    with out at level."""
+    if setting == 1:
+        point, _, low_frequency = loops[level]
+        return low_frequency, point["i(vinj)"]
+    folder = runner.run(f"loop_gain{setting}_{level}", "model/loop.sp", vcm=level / setting, gain=setting)
+    return abs(loop_gain(folder)[1][0]) / ratio, printed(folder, "i(vinj)")
+
+
+def gain(runner, loops, figures):
+    folder = runner.run("gain", "model/gain.sp", vlow=0.65, vhigh=1.15)
+    for setting in (1, 2, 4):
+        low = printed(folder, f"out_low_{setting}"), printed(folder, f"in_low_{setting}")
+        high = printed(folder, f"out_high_{setting}"), printed(folder, f"in_high_{setting}")
+        transistors = 100 * ((high[0] - low[0]) / (high[1] - low[1]) / setting - 1)
+
+        ratio = 0.5 * (printed(folder, f"tap_low_{setting}") + printed(folder, f"tap_high_{setting}"))
+        switch_ohm = (printed(folder, f"pushed_{setting}") - printed(folder, f"across_{setting}")) / 1e-6
+        a0_low, gate_low = open_loop(runner, loops, setting, 0.65, ratio)
+        a0_high, gate_high = open_loop(runner, loops, setting, 1.15, ratio)
+        modelled = (model.gain_error_pct(ratio, (low[0], a0_low), (high[0], a0_high),
+                                         switch_ohm, gate_low, gate_high)
+                    + model.string_error_pct(ratio, setting))
+        figures[f"gain_err_model_pct_{setting}"] = modelled
+        figures[f"gain_err_tran_pct_{setting}"] = transistors
+        figures[f"switch_ohm_{setting}"] = switch_ohm
+
+
+def noise(runner, loops, temperature_c, figures):
+    point, _, _ = loops[NOISE_LEVEL]
+    levels = {name: point[f"v(xdut.{name})"] for name in
+              ("dna", "dnb", "dpa", "dpb", "rna", "rnb", "rpa", "rpb", "va", "vb", "vctl_n", "vctl_p")}
+    folder = runner.run("stages", "model/stages.sp", vcm=NOISE_LEVEL, **levels)
+    stage_gm = printed(folder, "gm_stage")
+    stage_density = printed(folder, "stage_nv") * 1e-9
+    fold_current = printed(folder, "sum_current")
+    gain_folder = runner.folder / "gain"
+    switch_ohm = (printed(gain_folder, "pushed_1") - printed(gain_folder, "across_1")) / 1e-6
+    modelled = model.input_noise(temperature_c + 273.15, SOURCE_OHM, switch_ohm,
+                                 stage_density, fold_current, stage_gm)
+    folder = runner.run("noise", "noise.sp", vcm=NOISE_LEVEL)
+    figures["noise_model_nv"] = modelled * 1e9
+    figures["noise_tran_nv"] = printed(folder, "en_nv")
+    figures["noise_stage_nv"] = stage_density * 1e9
+    figures["noise_fold_nv"] = fold_current / stage_gm * 1e9
+    figures["stage_gm_us"] = stage_gm * 1e6
+
+
+# ---------------------------------------------------------------- long records
+
+RECORD_STARTS = tuple(round(0.15 + 0.1 * k, 2) for k in range(11))
+RECORD_OUTPUTS = tuple(round(0.15 + 0.1 * k, 2) for k in range(16))
+FUNCTION_LIMIT_MV = 10
+SETTLING_LIMIT_NS = 400
+
+
+def records(runner, table):
+    """Model settling from every start level and the model's settled output
+    error over the whole range at each gain, written as CSV rows."""
+    rows = ["record,gain,level_v,model_value,unit,limit,verdict"]
+    levels = sorted(set(RECORD_STARTS) | {round(start + STEP, 2) for start in RECORD_STARTS})
+    loops = {}
+    for level in levels:
+        folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
+        point = {name: printed(folder, name) for name in OPERATING}
+        frequency, gain_trace = loop_gain(folder)
+        loops[level] = (point, model.fit_loop(frequency, gain_trace), abs(gain_trace[0]))
+
+    for start in RECORD_STARTS:
+        stop = round(start + STEP, 2)
+        for first, second in ((start, stop), (stop, start)):
+            held, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
+            time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share)
+            taken = model.settling_time(time, out, STEP) * 1e9
+            verdict = "met" if taken <= SETTLING_LIMIT_NS else "missed"
+            rows.append(f"settling {first} to {second},1,{start},{taken:.1f},ns,{SETTLING_LIMIT_NS},{verdict}")
+
+    # settled output error against gain x input, V ((1 - 1 / (A0 beta)) /
+    # (gain beta) - 1), with A0 from the loop gain at this gain and output
+    # level and beta from the tap
+    folder = runner.run("gain", "model/gain.sp", vlow=0.65, vhigh=1.15)
+    for setting in (1, 2, 4):
+        ratio = 0.5 * (printed(folder, f"tap_low_{setting}") + printed(folder, f"tap_high_{setting}"))
+        for output in RECORD_OUTPUTS:
+            trace = loop_gain(runner.run(f"loop_gain{setting}_{output}", "model/loop.sp",
+                                         vcm=output / setting, gain=setting))[1]
+            open_loop_gain = abs(trace[0]) / ratio
+            error_mv = 1e3 * output * ((1 - 1 / (open_loop_gain * ratio)) / (setting * ratio) - 1)
+            verdict = "met" if abs(error_mv) <= FUNCTION_LIMIT_MV else "missed"
+            rows.append(f"output error,{setting},{output},{error_mv:.4f},mV,{FUNCTION_LIMIT_MV},{verdict}")
+    Path(table).write_text("\n".join(rows) + "\n")
+
+
+# ---------------------------------------------------------------- main
+
+def corner_value(name, header, pattern):
+    """A corner figure from signoff's environment, else from the header."""
+    value = os.environ.get(name)
+    if value:
+        return float(value)
+    if header and Path(header).is_file():
+        found = re.findall(pattern, Path(header).read_text(), re.MULTILINE)
+        if found:
+            return float(found[-1])
+    raise BenchError(f"{name} is not set and the header does not give it")
+
+
+def report(table, document, run):
+    """The long records as a document section, from their CSV."""
+    lines = Path(table).read_text().splitlines()
+    if not lines or lines[0] != "record,gain,level_v,model_value,unit,limit,verdict":
+        raise BenchError(f"{table} is not a table of long records")
+    rows = [line.split(",") for line in lines[1:]]
+    if not rows or any(len(row) != 7 for row in rows):
+        raise BenchError(f"{table} has a row that is not seven fields")
+    missed = [row for row in rows if row[6] == "missed"]
+    text = [".. Generated by make model-records (r2r/model_bench.py --report); do not edit.",
+            "",
+            "Long records of the model",
+            "=========================",
+            "",
+            f"These records come from the model, with its parameters from the block runs of {run}.",
+            "Settling is to 1 mV of a 0.5 V step at gain 1 against the settling limit. The output error",
+            "is the model's settled error against gain times input (open-loop gain and string ratio,",
+            "without offset) against the whole-circuit limit.",
+            f"{len(rows)} records, {len(missed)} missed.",
+            "",
+            ".. csv-table::",
+            "   :header: Record, Gain, Level (V), Model, Unit, Limit, Verdict",
+            ""]
+    text += ["   " + ", ".join(row) for row in rows]
+    Path(document).write_text("\n".join(text) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="model_bench")
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=None)
+    parser.add_argument("--temp", type=float, default=None)
+    parser.add_argument("--records", metavar="CSV", help="write the long records instead of the figures")
+    parser.add_argument("--report", nargs=3, metavar=("CSV", "RST", "RUN"), help="write the records' document")
+    arguments = parser.parse_args(argv)
+
+    try:
+        if arguments.report:
+            report(*arguments.report)
+            return 0
+        vdd = arguments.vdd if arguments.vdd is not None else \
+            corner_value("SIGNOFF_VDD", arguments.header, r"^\.param vdd\s*=\s*(\S+)")
+        temperature = arguments.temp if arguments.temp is not None else \
+            corner_value("SIGNOFF_TEMP", arguments.header, r"^\.temp\s+(\S+)")
+        for name in ("folder", "header", "netlist"):
+            if not getattr(arguments, name):
+                raise BenchError(f"no {name} given")
+        runner = Runner(arguments.folder, arguments.header, arguments.netlist, vdd)
+        if arguments.records:
+            records(runner, arguments.records)
+            return 0
+        figures = {}
+        loops = running_loops(runner)
+        gain(runner, loops, figures)
+        noise(runner, loops, temperature, figures)
+        settling(runner, loops, figures)
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
