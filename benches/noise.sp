@@ -29,6 +29,15 @@ print en_nv
 
 * every noise source at 1 MHz, for the contributor list
 print all
+
+* density over frequency for the datasheet, after the 1 MHz figures so that
+* the contributor list in run.log stays that of the single point
+noise v(out) vsrc dec 10 1k 100meg
+setplot noise2
+let density = inoise_spectrum
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat density
 .endc
 
 .end
