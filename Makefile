@@ -88,6 +88,17 @@ crossings: rtl
 
 test: pytest signoff
 
+# Datasheet curves and tables from the driver's last sign-off run, outside
+# CI. Later folders in DATASHEET_RUNS replace the benches they hold.
+DATASHEET_RUNS ?= $(BUILD)/signoff/r2r_driver
+.PHONY: datasheet
+datasheet:
+	@for run in $(DATASHEET_RUNS); do \
+	    test -f $$run/spec/values.csv || { echo "datasheet: no sign-off run in $$run, make test writes it" >&2; exit 1; }; \
+	done
+	$(PYTHON) -m pip install -q --root-user-action=ignore matplotlib numpy
+	$(PYTHON) -m r2r.datasheet $(DATASHEET_RUNS)
+
 # ---------------------------------------------------------------------------
 # Housekeeping
 # ---------------------------------------------------------------------------
