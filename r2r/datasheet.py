@@ -515,7 +515,7 @@ def draw_startup(curve, path):
 
 def number(value):
     if value is None:
-        return "--"
+        return ""
     if abs(value) >= 100:
         return f"{value:.0f}"
     return f"{value:#.3g}".rstrip(".")
@@ -532,7 +532,10 @@ def limit_text(spec):
 
 
 def conditions_text(spec, rows, split):
-    corners = [corner for corner in CORNERS if any(row.corner == corner for row in rows)]
+    if rows:
+        corners = [corner for corner in CORNERS if any(row.corner == corner for row in rows)]
+    else:
+        corners = spec.get("corners", list(CORNERS))
     parts = []
     for key, values in spec.get("at", {}).items():
         if key == split:
@@ -540,7 +543,7 @@ def conditions_text(spec, rows, split):
         values = values if isinstance(values, list) else [values]
         unit = " V" if key in ("vcm", "vstart") else ""
         parts.append(f"{key} {values[0]:g} to {values[-1]:g}{unit}" if len(values) > 1 else f"{key} {values[0]:g}{unit}")
-    if split:
+    if split and rows:
         parts.append(f"{split} {rows[0].params[split]}")
     if "samples" in spec:
         parts.append(f"{spec['samples']} mismatch samples")
@@ -567,14 +570,43 @@ def parameter(spec):
     return about[0].upper() + about[1:]
 
 
-def table_lines(config, run, names):
-    lines = []
+def covered(config, name):
+    """A row at fewer corners than another on the same figure and conditions."""
+    spec = config[name]
+    if "corners" not in spec or "samples" in spec:
+        return None
+    for other, wider in config.items():
+        if (other != name and wider["figure"] == spec["figure"] and wider.get("at") == spec.get("at")
+                and "samples" not in wider and set(spec["corners"]) < set(wider.get("corners", CORNERS))):
+            return other
+    return None
+
+
+def table_lines(config, run, names, extra=()):
+    """Rows in the order given, then the extra lines, then stretch rows. A
+    row that another covers at more corners gives its limit to that row's line."""
+    limits = {}
+    shown_names = []
     for name in names:
+        wider = covered(config, name)
+        if wider in names:
+            own, theirs = limit_text(config[name]), limits.get(wider, limit_text(config[wider]))
+            if own != limit_text(config[wider]):
+                limits[wider] = f"{theirs}; {own} at {', '.join(config[name]['corners'])}"
+            continue
+        shown_names.append(name)
+    shown_names.sort(key=lambda name: bool(config[name].get("stretch")))
+
+    lines = []
+    for name in shown_names:
+        if extra and config[name].get("stretch"):
+            lines += extra
+            extra = ()
         spec = config[name]
         rows = [row for row in run.rows if row.name == name]
         if not rows:
-            lines.append([parameter(spec), "", "--", "--", "--", spec.get("unit", ""), limit_text(spec),
-                          "not yet run", ""])
+            lines.append([parameter(spec), conditions_text(spec, [], None), "", "", "", spec.get("unit", ""),
+                          limit_text(spec), "not yet run", ""])
             continue
         split = next((key for key in spec.get("at", {}) if key not in MIDDLE), None)
         groups = {}
@@ -587,9 +619,9 @@ def table_lines(config, run, names):
                 run.used.add(row.run)
             lines.append([parameter(spec), conditions_text(spec, group, split),
                           number(min(values)), number(typical(spec, group)), number(max(values)),
-                          spec.get("unit", group[0].unit), limit_text(spec), source_text(group),
+                          spec.get("unit", group[0].unit), limits.get(name, limit_text(spec)), source_text(group),
                           ", ".join(str(index) for index in runs)])
-    return lines
+    return lines + list(extra)
 
 
 def printed_lines(run):
@@ -620,7 +652,7 @@ def model_lines(config, run):
     found = run.cases("model", "*")
     if not found:
         for place in MODEL_PLACES:
-            lines.append([place[0].upper() + place[1:], ", ".join(CORNERS), "--", "--", "--", "", "", "not yet run", ""])
+            lines.append([place[0].upper() + place[1:], ", ".join(CORNERS), "", "", "", "", "", "not yet run", ""])
         return lines
     figures = {}
     for case, (path, index) in found.items():
@@ -640,6 +672,9 @@ def model_lines(config, run):
 def list_table(lines, header, widths):
     out = [".. list-table::", "   :header-rows: 1", f"   :widths: {' '.join(str(width) for width in widths)}", ""]
     for line in [header] + lines:
+        # a cell of punctuation alone (%) would read as a section rule
+        line = [f"\\{cell}" if cell and not any(character.isalnum() for character in cell) else cell
+                for cell in line]
         for position, cell in enumerate(line):
             out.append(f"   {'*' if position == 0 else ' '} - {cell}" if cell != "" else f"   {'*' if position == 0 else ' '} -")
     return "\n".join(out) + "\n"
@@ -650,7 +685,7 @@ WIDTHS = [30, 22, 7, 7, 7, 8, 12, 10, 5]
 
 
 def run_list(run, indices):
-    return "\n".join(f"{index + 1}. {run.describe(index)}" for index in sorted(indices)) + "\n"
+    return "\n".join(f"* Run {index + 1}: {run.describe(index)}" for index in sorted(indices)) + "\n"
 
 
 def block_lines(blocks):
@@ -700,7 +735,7 @@ def characteristics_text(command, config, corners, run):
     run.used = set()
     main = [name for name, spec in config.items()
             if not spec["figure"].startswith(("model.", "logic_bench.", "logic_flow."))]
-    lines = table_lines(config, run, main) + printed_lines(run)
+    lines = table_lines(config, run, main, printed_lines(run))
     models = model_lines(config, run)
     used = set(run.used)
     splits = {tuple(map(tuple, run.netlists(index))) for index in used}
