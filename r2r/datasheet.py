@@ -162,7 +162,7 @@ class Run:
         if not extracted:
             return "schematic", "schematic"
         return ("schematic, core extracted",
-                f"schematic as signoff labels it: {', '.join(extracted)} extracted, {', '.join(schematic)} schematic")
+                f"schematic as signoff labels it, with {words(extracted)} extracted and {words(schematic)} schematic")
 
     def describe(self, index):
         folder = self.folders[index]
