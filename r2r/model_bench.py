@@ -155,6 +155,11 @@ def transistor_settling(runner, start):
 
 # ---------------------------------------------------------------- figures
 
+def millivolts(level):
+    """A level in a figure's name, where a dot would end the name."""
+    return f"{round(level * 1000)}mv"
+
+
 def settling(runner, loops, figures):
     worst = 0.0
     for start in STARTS:
@@ -164,16 +169,16 @@ def settling(runner, loops, figures):
             held, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
             time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share)
             modelled.append(model.settling_time(time, out, STEP))
-            figures[f"slew_v_per_us_{first}_{second}"] = slew_rate / 1e6
+            figures[f"slew_v_per_us_{millivolts(first)}_{millivolts(second)}"] = slew_rate / 1e6
         transistors = transistor_settling(runner, start)
         for direction, model_s, tran_s in zip(("rise", "fall"), modelled, transistors):
-            figures[f"settle_model_ns_{start}_{direction}"] = model_s * 1e9
-            figures[f"settle_tran_ns_{start}_{direction}"] = tran_s * 1e9
+            figures[f"settle_model_ns_{millivolts(start)}_{direction}"] = model_s * 1e9
+            figures[f"settle_tran_ns_{millivolts(start)}_{direction}"] = tran_s * 1e9
 
         # the settling bench's figure: the slower of the two steps
         model_s, tran_s = max(modelled), max(transistors)
         error = 100 * abs(model_s - tran_s) / tran_s
-        figures[f"settle_err_pct_{start}"] = error
+        figures[f"settle_err_pct_{millivolts(start)}"] = error
         worst = max(worst, error)
     figures["settle_err_pct"] = worst
 
