@@ -11,19 +11,47 @@ BUILD    := build
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl layout layout-png sim test pytest signoff budget crossings clean
+.PHONY: all rtl logic-bench flow gates layout layout-png sim test pytest signoff budget crossings clean
 
-all: rtl
+all: rtl gates
+
+# A failed recipe removes its target, so a half-run flow is never taken.
+.DELETE_ON_ERROR:
 
 # ---------------------------------------------------------------------------
 # Logic
 # ---------------------------------------------------------------------------
 
+# d_cosim model, for the benches that hold clk still
 rtl: $(RTL_OUT)/r2r_ctrl.vvp
 
 $(RTL_OUT)/r2r_ctrl.vvp: $(RTL_SRC)
 	@mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s r2r_ctrl_cosim -o $@ $(RTL_SRC)
+
+logic-bench:
+	@mkdir -p $(BUILD)
+	@bash benches/logic_bench.sh > $(BUILD)/logic_bench.out || { cat $(BUILD)/logic_bench.out; exit 1; }
+	@cat $(BUILD)/logic_bench.out
+	@grep -qx 'failures = 0' $(BUILD)/logic_bench.out
+
+# The stock flow tracks the RTL and the SDC but not its own settings, so a
+# change to any flow file starts it afresh.
+FLOW_OUT    := $(BUILD)/flow/results/sky130hd/r2r_ctrl/base
+FLOW_SRC    := rtl/r2r_ctrl.sv flow/config.mk flow/r2r_ctrl.sdc flow/corner_slack.tcl flow/run.sh
+KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+
+flow: $(FLOW_OUT)/6_final.v
+
+$(FLOW_OUT)/6_final.v: $(FLOW_SRC)
+	rm -rf $(BUILD)/flow
+	bash flow/run.sh
+
+# routed netlist as kit cells, for the function bench
+gates: $(BUILD)/gates/r2r_ctrl.spice
+
+$(BUILD)/gates/r2r_ctrl.spice: $(FLOW_OUT)/6_final.v r2r/gates.py
+	$(PYTHON) -m r2r.gates $< $(KIT_CELLS) $@
 
 # ---------------------------------------------------------------------------
 # Layout
@@ -52,7 +80,7 @@ layout-png: layout
 # ---------------------------------------------------------------------------
 
 # main job: the whole driver with its logic at the typical corner
-sim: rtl
+sim: gates layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 pytest:
@@ -63,7 +91,7 @@ pytest:
 # which is printed with the runs.
 CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
 
-signoff: rtl layout
+signoff: rtl gates layout
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/signoff.$$config.log 2>&1; \

@@ -5,6 +5,7 @@
 * periods after 2 us are analysed.
 
 .include ../cells/r2r_driver.spice
+.include ../cells/r2r_ctrl.spice
 
 .param vdd = 1.8
 

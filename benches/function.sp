@@ -6,6 +6,9 @@
 
 .include ../cells/r2r_driver.spice
 
+* gain logic as routed kit cells
+.include ../build/gates/r2r_ctrl.spice
+
 .param vdd = 1.8
 
 * supplies and bias

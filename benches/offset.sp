@@ -4,6 +4,7 @@
 * of the last 200 ns of a 1 us run less the input level.
 
 .include ../cells/r2r_driver.spice
+.include ../cells/r2r_ctrl.spice
 
 .param vdd = 1.8  vcm = 0.9
 

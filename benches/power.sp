@@ -2,6 +2,7 @@
 * ---------------------------------------------------------------------------
 
 .include ../cells/r2r_driver.spice
+.include ../cells/r2r_ctrl.spice
 
 .param vdd = 1.8  vcm = 0.9
 

@@ -4,6 +4,7 @@
 * clk stays still and rst_n low, which holds gain 1.
 
 .include ../cells/r2r_driver.spice
+.include ../cells/r2r_ctrl.spice
 
 .param vdd = 1.8  vstart = 0.65
 

@@ -8,7 +8,11 @@
 .include r2r_bias.spice
 .include r2r_fbnet.spice
 .include r2r_analog.spice
-.include r2r_ctrl.spice
+
+* Each bench includes its own r2r_ctrl. The function bench takes the routed
+* kit cells (build/gates/r2r_ctrl.spice, from make gates). The others set
+* the gain once at most and take the d_cosim model (r2r_ctrl.spice), which
+* runs them faster.
 
 .subckt r2r_driver vdd vss inp out ibias clk rst_n gain1 gain0
 
