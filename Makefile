@@ -144,7 +144,7 @@ datasheet:
 	@for run in $(DATASHEET_RUNS); do \
 	    test -f $$run/spec/values.csv || { echo "datasheet: no sign-off run in $$run, make test writes it" >&2; exit 1; }; \
 	done
-	$(PYTHON) -m pip install -q --root-user-action=ignore matplotlib numpy
+	$(PIP) matplotlib numpy
 	$(PYTHON) -m r2r.datasheet $(DATASHEET_RUNS)
 
 # ---------------------------------------------------------------------------

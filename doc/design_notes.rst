@@ -300,3 +300,55 @@ Two cases stay open and are listed in the pending list. The unity-gain frequency
 =========================
 
 With r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and the bias and gain network still schematic, ``make test`` on the sources of this note moved the figures against ``signoff sim`` of the schematic on commit 4f7741d, whose blocks still carried estimated wire loads, as follows. The phase margin at 1.65 V and ff_hot fell from 61.1 to 58.6 deg and the gain-2 loop margin from 56.6 to 54.1 deg. The least unity-gain frequency fell from 11.3 to 10.6 MHz (ss_cold, 1.65 V), the slowest settling rose from 183 to 186 ns, the worst noise from 24.25 to 24.29 nV/rtHz, and start-up at ss_cold from 3.26 to 3.31 us. The gm rows barely moved (tt 2.63 %, ff_hot 4.18 to 4.17 %); the worst mismatch sample rose from 6.1 to 6.6 % at tt and from 6.9 to 7.3 % at ff_hot. The drawn input block puts 1.6 to 2.2 pF on vinn, above the plan's 1.5 pF for the gain-2 tap pole, which the gain-2 margin above already includes. Magic counts metal4 over metal3 across each Miller capacitor, about 54 fF on top of the capacitor's own model.
+
+29. Model settling with the gm loop back too early
+==================================================
+
+The model (``r2r/model.py``, run by the model bench) settles each 0.5 V step in three parts: a slew at the open-loop slew rate of the amplifier with its tails held, linear settling through a fit of the held loop gain, and the gm loop's recovery, which moves the integrator gain over to that of the running loop. Its first recovery was two first-order lags, the sense path (-45 deg at 2.2 to 2.5 MHz) and the gm loop's own crossover (0.6 to 1.3 MHz), driven by the model's output. At ff_hot it settled the step from 0.15 V up in 102 ns against 144 ns on the transistors, 29 % short. The transistor run at tt with vctl_n and vctl_p saved showed the cause: the tail controls do not move for about 120 ns, because the V-to-I charges the tail gates of every pair, so the held loop rings on well past the time that the lags gave back. The recovery is now read from a block run of its own (``benches/model/recover.sp``: the follower's output forced through the step, inputs balanced), as the share of the way that vctl_n and vctl_p have gone, and the same step then settles in 133 ns. With the recovery the model's worst disagreement over the three corners is 10.8 % (ff_hot, from 1.15 V); without it, 14.4 % (ss_cold, from 0.15 V). The figures of this note are from the block runs of ``signoff sim`` of the model bench at each corner, with the core blocks extracted.
+
+30. Model integration
+=====================
+
+The first model integrated its loop with forward Euler at 20 ps. On a fitted loop whose non-dominant pole lay far above crossover (a test loop with a 10 GHz pole) it grew without bound. The loop's linear part is now stepped exactly, through the matrix exponential of its state matrix with the integrator's clipped rate held over each step. The held loop from 0.15 to 0.65 V crosses at 42 MHz with 39 deg, where a fit with two non-dominant poles missed by 0.39 neper; the fit now tries two and three poles and keeps the better stable one.
+
+31. Summing-stage noise lost in its holding sources
+===================================================
+
+The first noise model held the fold nodes of the summing stage at their operating levels with ideal sources and took their currents as the stage's noise. It gave 1.6 nV/rtHz for the summing stage and 10.8 nV/rtHz in all at tt and 0.9 V, against 19.6 nV/rtHz on the transistors. The bottom mirror's diode-side noise went into the source at dpb instead of through the cascode into the mirror gate. The fold nodes are now held only at DC, through 1 H, the output is held, and the noise current into it is referred back to a current at the fold; the summing stage then gives 16.1 nV/rtHz and the model 19.9 against 19.6 nV/rtHz.
+
+32. Flow settings path
+======================
+
+The first run of the OpenROAD flow for r2r_ctrl stopped in synthesis with no rule for ``//rtl/r2r_ctrl.sv``. ``flow/config.mk`` took the project folder from DESIGN_DIR, which the stock Makefile sets only after it has read the design's config.mk. The folder is now taken from DESIGN_CONFIG.
+
+33. Routed gates in every bench
+===============================
+
+With the routed gates inside r2r_driver for every bench, the power and settling figures did not move (1.297583 against 1.297582 mW, 76.377 against 76.3765 ns at tt), but their run time grew by 30 % and 60 %. The gates were kept to the function bench, which includes them itself, and the benches that set the gain once at most keep the d_cosim model.
+
+34. Supply rejection at 1.65 V
+==============================
+
+At 10 kHz the rejection at gain 1 reads 67.6 to 69.2 dB at 0.15 and 0.9 V but 47.1 dB (tt), 50.7 dB (ss_cold) and 50.8 dB (ff_hot) at 1.65 V. The gain-1 loop gain at 1.65 V is flat at 45 to 51 dB from 1 kHz to 10 kHz against 63 to 64 dB at 0.9 V, so the rejection there follows the loop gain, which the output stage loses with out near vdd (note 27). The project's row asks for 46 dB and is met with 1.1 dB to spare at tt. No fix was tried.
+
+35. Distortion at gain 2
+========================
+
+The distortion stretch row reads -44.8 dBc at tt against -60 dBc. The figures of this note come from copies of the distortion deck on r2r_analog with the gain-2 selects held, the extracted core netlist of the tt run and the tone and analysis window of the bench; they reproduce the bench's -44.8 dBc. The second harmonic dominates (HD2 -44.8, HD3 -52.5, HD4 -51.5, HD5 -56.1 dBc). A DC sweep of the same circuit over the tone's input range (0.175 to 0.675 V) gives HD2 of -90.5 dBc through its static transfer, so the distortion is dynamic. Over one period of the tone the tail controls swing by 57 mV (vctl_n) and 87 mV (vctl_p), as the input crosses the n pair's turn-on near 0.3 to 0.5 V, and the gm loop (crossover 0.6 to 1.3 MHz) follows that swing at 250 kHz with a lag. The input stage's gm therefore varies over the period, and the error that the loop leaves at 250 kHz (its loop gain there is about 30 dB at gain 2) varies with it, which is an even-order error. With the V-to-I input held at its 0.425 V level, so that the tails do not move at all, HD2 rises to -39.9 dBc, so the loop's tracking already gains 5 dB.
+
+Three attempts were recorded, each in the same copy of the deck:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20
+
+   * - Attempt
+     - Worst harmonic
+   * - integrator capacitance halved (two of the four units of cint), gm loop twice as fast
+     - -46.3 dBc
+   * - Miller capacitors at two thirds of their area (21 um square), 1.5 times the loop gain at 250 kHz
+     - -48.2 dBc
+   * - both
+     - -49.7 dBc
+
+None reaches -60 dBc, and the last two take phase margin that the gain-1 loop does not have to give (58.6 deg at ff_hot against 55); their margins were not run. Reaching -60 dBc would need about 10 dB more loop gain at 250 kHz or a gm that holds over the period without the loop, that is tail currents steered from the common mode directly. Neither fits this architecture, so the design stays as it is and the stretch row stays missed.
