@@ -68,8 +68,7 @@ let gms = vector(points)
 let k = 0
 while k < points
   let level = 0.15 + (top - 0.15) * k / (points - 1)
-  alterparam vcm = $&level
-  reset
+  alter vsrc dc = $&level
   ac lin 1 1k 1k
   let cms[k] = level
   let gms[k] = real((i(vdnb) - i(vdna) + i(vdpa) - i(vdpb)) / (v(inp) - v(vinn)))

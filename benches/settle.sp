@@ -1,6 +1,7 @@
 * settle.sp  0.5 V steps up and down at gain 1
 * ---------------------------------------------------------------------------
-* The step starts from vstart, holds 1.5 us, steps back and holds 1.5 us.
+* The step starts from vstart, holds 1.2 us, steps back and holds 1.2 us,
+* three times the longest settling that the specification allows.
 * clk stays still and rst_n low, which holds gain 1.
 
 .include ../cells/r2r_driver.spice
@@ -12,7 +13,7 @@ vdd   vdd 0 {vdd}
 ibias vdd ibias 10u
 
 * step through 1 kOhm, 1 ns edges
-vsrc  src 0 pwl(0 {vstart}  0.5u {vstart}  0.501u {vstart+0.5}  2u {vstart+0.5}  2.001u {vstart})
+vsrc  src 0 pwl(0 {vstart}  0.3u {vstart}  0.301u {vstart+0.5}  1.5u {vstart+0.5}  1.501u {vstart})
 rsrc  src inp 1k
 
 * logic pins held through 50 Ohm
@@ -28,12 +29,12 @@ cload out 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(out) v(xdut.xcore.vctl_n) v(xdut.xcore.vctl_p)
-tran 0.2n 3.5u
+tran 0.2n 2.7u
 wrdata settle.dat v(out)
 
 * gm loop excursion over both steps
-meas tran vctln_pp pp v(xdut.xcore.vctl_n) from=0.4u to=3.5u
-meas tran vctlp_pp pp v(xdut.xcore.vctl_p) from=0.4u to=3.5u
+meas tran vctln_pp pp v(xdut.xcore.vctl_n) from=0.2u to=2.7u
+meas tran vctlp_pp pp v(xdut.xcore.vctl_p) from=0.2u to=2.7u
 let vctl_n_swing_mv = 1000 * vctln_pp
 let vctl_p_swing_mv = 1000 * vctlp_pp
 print vctl_n_swing_mv vctl_p_swing_mv

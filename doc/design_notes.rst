@@ -352,3 +352,8 @@ Three attempts were recorded, each in the same copy of the deck:
      - -49.7 dBc
 
 None reaches -60 dBc, and the last two take phase margin that the gain-1 loop does not have to give (58.6 deg at ff_hot against 55); their margins were not run. Reaching -60 dBc would need about 10 dB more loop gain at 250 kHz or a gm that holds over the period without the loop, that is tail currents steered from the common mode directly. Neither fits this architecture, so the design stays as it is and the stretch row stays missed.
+
+36. Run time of the sign-off
+============================
+
+With the model bench (about 9 minutes a corner) and the function bench on the routed gates (about 9 minutes a corner against 3 with d_cosim), ``make test`` took 33 min 41 s on 8 cores, while a model record run shared one core with it. The gm sweep reset the circuit at each of its 31 common modes, which reparsed it and repeated dynamic gmin stepping; it now alters the input source and keeps the circuit, which gave the same figures (3.40546 % at ss_cold, worst mismatch sample 5.8876 %) in 15 % less time. The settling bench held each level for 1.5 us after a 0.5 us start; it now holds 1.2 us, three times the specification's 400 ns, after 0.3 us, and gave 144.29 against 144.26 ns at tt from 0.15 V.

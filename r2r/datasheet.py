@@ -318,7 +318,7 @@ def read_loop(run, corner="tt"):
 def read_settle(run, vstart="0.65"):
     series = {}
     runs = set()
-    steps = ((0.5e-6, 2e-6), (2e-6, 3.5e-6))
+    steps = ((0.3e-6, 1.5e-6), (1.5e-6, 2.7e-6))
     for corner in CORNERS:
         path, index = run.case("settle", f"{corner}_vstart_{vstart}")
         runs.add(index)

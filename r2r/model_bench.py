@@ -42,9 +42,9 @@ class Runner:
     folder, with the corner's header and netlist, and runs ngspice there."""
 
     def __init__(self, folder, header, netlist, vdd):
-        self.folder = Path(folder)
-        self.header = Path(header)
-        self.netlist = Path(netlist)
+        self.folder = Path(folder).resolve()
+        self.header = Path(header).resolve()
+        self.netlist = Path(netlist).resolve()
         self.vdd = vdd
         for path in (self.header, self.netlist):
             if not path.is_file():
@@ -319,7 +319,10 @@ def report(table, document, run):
             f"These records come from the model, with its parameters from the block runs of {run}.",
             "Settling is to 1 mV of a 0.5 V step at gain 1 against the settling limit. The output error",
             "is the model's settled error against gain times input (open-loop gain and string ratio,",
-            "without offset) against the whole-circuit limit.",
+            "without offset) against the whole-circuit limit. Its open-loop gain is the loop gain at",
+            "1 Hz with the gm loop held at AC, so the gm loop's own correction at DC is not in it, and",
+            "where the model bench runs both, the model's gain error is 1.3 to 2.6 times the transistors'.",
+            "Gains 2 and 4 are specified up to 1.5 V of output, so their rows above 1.5 V lie outside it.",
             f"{len(rows)} records, {len(missed)} missed or failed.",
             "",
             ".. csv-table::",

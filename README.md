@@ -2,7 +2,7 @@
 
 r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: a replica of two copies of each input pair device is unbalanced by a centred dV, a degenerated comparator pair (T2, in two halves) takes four times dV across R_ref, and their difference is integrated into the tail current of every pair.
 
-Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog that runs inside ngspice through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads.
+Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog. A self-checking Icarus testbench verifies it, the kit's stock OpenROAD flow places and routes it on sky130hd, and the function bench runs the routed netlist as kit cells. The other benches, which set the gain once at most, run the RTL through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads. A Python model (r2r/model.py) gives gain error, settling and noise from block simulations at each corner, and doc/datasheet.rst is the datasheet.
 
 ## 1. Block diagram
 
@@ -79,7 +79,7 @@ Each core block is drawn by one Magic Tcl script in layout/ from the kit's devic
 
 ## 5. Commands
 
-The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy and pytest, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The make targets install the Python packages that they import (NumPy and pytest, and matplotlib for the datasheet). The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, the main job (the whole driver with its logic at the typical corner, through `signoff sim`) is:
 
@@ -87,13 +87,13 @@ On a fresh machine, the main job (the whole driver with its logic at the typical
 make sim
 ```
 
-The tests (measurement code, then the layouts and the whole sign-off run of every configuration in signoff/, which passes on SIGNOFF PASS or SIGNOFF OPEN only) are:
+The tests (the Python code, then the logic flow, the layouts and the whole sign-off run of every configuration in signoff/, which passes on SIGNOFF PASS or SIGNOFF OPEN only) are:
 
 ```
 make test
 ```
 
-Longer records run outside CI: `make crossings` (each block's shortest bench at the corner crossings) and `make budget` (the mismatch budget of the gm sweep by device group, `BUDGET_CORNER=tt` for another corner).
+Longer records run outside CI: `make model-records` (the model's settling from every start level and its settled output error over the whole range at each gain, written to doc/model_records.rst; `MODEL_CORNER` picks the corner), `make crossings` (each block's shortest bench at the corner crossings) and `make budget` (the mismatch budget of the gm sweep by device group, `BUDGET_CORNER=tt` for another corner). `make datasheet` redraws the datasheet's curves and tables from the last `make test`. `make logic-bench`, `make flow` and `make gates` run the logic testbench, the OpenROAD flow of r2r_ctrl and its netlist of kit cells on their own.
 
 ## 6. Layout of the repository
 
@@ -102,8 +102,9 @@ Longer records run outside CI: `make crossings` (each block's shortest bench at 
 | cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver; r2r_fbnet.spice is written by r2r_fbnet.py |
 | layout/   | one Magic script a drawn block, and the picture script |
 | rtl/      | r2r_ctrl and its d_cosim shell |
-| benches/  | one ngspice deck a bench, and the corner-crossings configuration |
-| r2r/      | measurement code that turns bench records into figures, and the mismatch budget |
-| tests/    | tests of the measurement code, and the planted faults |
+| flow/     | OpenROAD flow settings, constraints and run script of r2r_ctrl |
+| benches/  | one ngspice deck a bench, the model's block decks (benches/model), the Icarus testbench of r2r_ctrl and the corner-crossings configuration |
+| r2r/      | measurement code that turns bench records into figures, the model and its bench, the gate netlister, the flow figures, the datasheet script and the mismatch budget |
+| tests/    | tests of the Python code with their small inputs (tests/cases), and the planted faults |
 | signoff/  | sign-off configurations (the driver, the saturation bench and each drawn block), locked limits and the pending list |
-| doc/      | design review, design notes and layout pictures |
+| doc/      | datasheet with its curves and generated tables, design review, design notes, the model's long records and layout pictures |
