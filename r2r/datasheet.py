@@ -152,6 +152,12 @@ class Run:
         check(names, f"{folder} lists no netlist, so the source of its figures is unknown")
         schematic = [name.split(".")[0] for name in names if name.endswith(".schematic.spice")]
         extracted = [name.split(".")[0] for name in names if not name.endswith(".schematic.spice")]
+
+        # the routed r2r_ctrl's kit cells, which only the function bench runs
+        cells = [name for name in schematic if name.startswith("sky130_fd_sc_hd__")]
+        if cells:
+            schematic = [name for name in schematic if name not in cells]
+            schematic.append("the kit's standard cells of the routed r2r_ctrl (function bench only)")
         return extracted, schematic
 
     def label(self, index):
@@ -215,7 +221,7 @@ def git_commit():
 def printed_figures(path):
     """name = number lines of a run's logs."""
     figures = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         file = path / log
         if file.is_file():
             for name, value in re.findall(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", file.read_text()):
@@ -659,13 +665,36 @@ def model_lines(config, run):
         for name, value in printed_figures(path).items():
             figures.setdefault(name, []).append((case, value, index))
     check(figures, "the model bench's runs print no figure")
-    for name, entries in sorted(figures.items()):
+    label = run.label(min(index for _, (_, index) in found.items()))[0]
+    source = "schematic" if label.startswith("schematic") else label
+
+    def line(about, conditions, name, unit, kind):
+        check(name in figures, f"the model bench prints no {name}")
+        entries = figures[name]
         values = [value for _, value, _ in entries]
         tt = [value for case, value, _ in entries if case == "tt"]
-        unit = UNIT_SUFFIXES.get(name.rsplit("_", 1)[-1], "")
-        lines.append([f"model.{name}", ", ".join(sorted({case for case, _, _ in entries})),
-                      number(min(values)), number(tt[0] if tt else None), number(max(values)), unit, "", "model",
-                      ", ".join(str(index + 1) for index in sorted({index for _, _, index in entries}))])
+        return [about, conditions, number(min(values)), number(tt[0] if tt else None), number(max(values)),
+                unit, "", kind, ", ".join(str(index + 1) for index in sorted({index for _, _, index in entries}))]
+
+    def worst(prefix, level):
+        """The slower of the rising and falling step, as the settling row takes it."""
+        merged = []
+        for (case, rise, index), (_, fall, _) in zip(figures[f"{prefix}_{level}_rise"],
+                                                     figures[f"{prefix}_{level}_fall"]):
+            merged.append((case, max(rise, fall), index))
+        figures[f"{prefix}_{level}"] = merged
+        return f"{prefix}_{level}"
+
+    corners = ", ".join(CORNERS)
+    for setting in (1, 2, 4):
+        for kind, name in (("model", f"gain_err_model_pct_{setting}"), (source, f"gain_err_tran_pct_{setting}")):
+            lines.append(line(f"Gain error at gain {setting}", f"out 0.65 to 1.15 V, {corners}", name, "%", kind))
+    for kind, name in (("model", "noise_model_nv"), (source, "noise_tran_nv")):
+        lines.append(line("Input noise at 1 MHz", f"vcm 0.9 V, {corners}", name, "nV/rtHz", kind))
+    for level, volts in (("150mv", "0.15"), ("650mv", "0.65"), ("1150mv", "1.15")):
+        for kind, prefix in (("model", "settle_model_ns"), (source, "settle_tran_ns")):
+            lines.append(line("Settling to 1 mV, 0.5 V step", f"from {volts} V, slower direction, {corners}",
+                              worst(prefix, level), "ns", kind))
     return lines
 
 
@@ -755,8 +784,13 @@ def characteristics_text(command, config, corners, run):
     text += ("Minimum and maximum are taken over the corners and conditions given, and the typical figure is "
              "the one at tt and mid-range.\n\n")
     text += list_table(lines, HEADER, WIDTHS) + "\n"
-    text += ("The Python model will give the figures below beside the transistors' own. A row reads not yet run "
-             "until the model bench has run.\n\n")
+    if any(line[7] == "not yet run" for line in models):
+        text += ("The Python model will give the figures below beside the transistors' own. A row reads not yet "
+                 "run until the model bench has run.\n\n")
+    else:
+        text += ("The Python model gives the figures below from block runs at each corner, each beside the "
+                 "transistors' own figure from the same run of the model bench. Its settling is judged by the "
+                 "first row.\n\n")
     text += list_table(models, HEADER, WIDTHS) + "\n"
     text += "The figures were taken from these runs:\n\n" + run_list(run, used)
     return text

@@ -39,7 +39,7 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the three corners (tt 1.8 V 27 C, ss_cold 1.71 V -40 C with high passives, ff_hot 1.89 V 105 C with low passives) and the common modes or gains that the row names. The figures come from one run of `make test` on the sources of this commit, and CI repeats it on a fresh clone. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic; signoff labels such runs schematic because two blocks are not drawn. The saturation row runs on the schematic in its own configuration.
+The table below gives the worst figure of every row over the three corners (tt 1.8 V 27 C, ss_cold 1.71 V -40 C with high passives, ff_hot 1.89 V 105 C with low passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) on a fresh clone of commit 0046570, whose sources and benches this commit keeps; it took 25 min 42 s on 8 cores. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic; signoff labels such runs schematic because two blocks are not drawn. The saturation row runs on the schematic in its own configuration.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -55,13 +55,17 @@ The table below gives the worst figure of every row over the three corners (tt 1
 | start-up after a 1 us supply ramp | at most 5 us | 3.31 us | ss_cold | met |
 | function at tt, gains 1, 2 and 4 | at most 10 mV | 1.21 mV | tt | met |
 | function at every corner | at most 10 mV | 3.50 mV | ff_hot | met |
-| model settling agreement | at most 15 % | none | | not built |
-| logic bench, setup and hold slack, route violations | | none | | not built |
+| model settling agreement | at most 15 % | 10.8 % | ff_hot, from 1.15 V (tt 6.0, ss_cold 6.6) | met |
+| logic bench failures | 0 | 0 | Icarus | met |
+| setup slack, 5 % derate | at least 0 ns | 12.00 ns | slow, 1.60 V 100 C | met |
+| hold slack, 5 % derate | at least 0 ns | 0.196 ns | fast, 1.95 V -40 C | met |
+| routing and antenna violations | 0 | 0 | | met |
 | gm variation at tt (stretch) | at most 5 % | 2.63 % | tt | met |
 | distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -44.8 dBc | tt | missed |
 | gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.33 % | ff_hot sample 8 (tt 6.65, ss_cold 5.89) | met |
 | gm variation at gains 2 and 4 (project) | at most 10 % | 4.07 % | ff_hot, gain 2 | met |
 | smallest Vds - Vdsat, schematic (project) | at least 30 mV | 36.6 mV | ss_cold, 1.65 V | met |
+| supply rejection at 10 kHz (project) | at least 46 dB | 47.1 dB | tt, 1.65 V | met |
 
 The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's KLayout deck) and LVS, and each has one row on the block alone:
 
@@ -71,7 +75,19 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 | r2r_classab | 4960 um2 | 656 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.24 to 1.58 pF |
 | r2r_gmloop | 20054 um2 | 2472 fF | replica dV, 25 to 45 mV | 29.1 mV, ff_hot |
 
-Every missed row and every part not built yet stands in `signoff/pending` with its reason, and the test command prints that list. Until the model, the logic bench and flow and their faults exist, the verdict of signoff/r2r_driver.toml is SIGNOFF OPEN; the other four configurations end SIGNOFF PASS. Two cases of the corner crossings (`make crossings`, outside CI) stay listed there too.
+All five configurations end SIGNOFF PASS, and each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) is caught. `signoff/pending` still lists, with their reasons, the missed distortion stretch row and two cases of the corner crossings (`make crossings`, outside CI), and the test command prints that list.
+
+The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise):
+
+| Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors |
+|--------|------------------------|-----------------------------|----------------------------|
+| gain error at gain 1 | -0.025 / -0.018 % | -0.043 / -0.016 % | -0.033 / -0.025 % |
+| gain error at gain 2 | -0.061 / -0.035 % | -0.056 / -0.032 % | -0.071 / -0.037 % |
+| gain error at gain 4 | -0.053 / -0.040 % | -0.038 / -0.028 % | -0.105 / -0.056 % |
+| input noise at 1 MHz | 19.86 / 19.58 nV/rtHz | 17.52 / 17.33 nV/rtHz | 23.06 / 22.75 nV/rtHz |
+| slowest settling from 0.15 / 0.65 / 1.15 V | 152.6 / 144.3, 71.8 / 76.4, 131.4 / 124.4 ns | 186.3 / 185.7, 116.4 / 123.2, 127.2 / 119.4 ns | 133.3 / 144.0, 58.2 / 57.4, 72.0 / 65.0 ns |
+
+The datasheet (doc/datasheet.rst) gives every figure with its minimum, typical and maximum, and the model's long records (settling from every start level, output error over the range) are in doc/model_records.rst.
 
 ## 4. Layout
 
