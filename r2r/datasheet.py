@@ -307,11 +307,7 @@ def read_loop(run, corner="tt"):
     for vcm in COMMON_MODES:
         path, index = run.case("openloop", f"{corner}_vcm_{vcm}")
         runs.add(index)
-        frequency, (vx, vy) = post.complex_columns(str(path / "vinj.dat"), ["vx", "vy"])
-        frequency_i, (ix, iy) = post.complex_columns(str(path / "iinj.dat"), ["ix", "iy"])
-        check(len(frequency) == len(frequency_i) and np.all(frequency == frequency_i),
-              f"{path}: the two injections were run on different frequencies")
-        loop = measure.double_injection(vx, vy, ix, iy)
+        frequency, loop = post.double_injection_record(str(path / "vinj.dat"), str(path / "iinj.dat"))
         ugb, margin = measure.loop_margin(frequency, loop)
         agree(ugb / 1e6, run.row("unity_gain_bandwidth", corner=corner, vcm=vcm).value, f"unity-gain frequency at {vcm} V")
         agree(margin, run.row("phase_margin", corner=corner, vcm=vcm).value, f"phase margin at {vcm} V")
@@ -668,33 +664,31 @@ def model_lines(config, run):
     label = run.label(min(index for _, (_, index) in found.items()))[0]
     source = "schematic" if label.startswith("schematic") else label
 
-    def line(about, conditions, name, unit, kind):
+    def named(name):
         check(name in figures, f"the model bench prints no {name}")
-        entries = figures[name]
+        return figures[name]
+
+    def line(about, conditions, entries, unit, kind):
         values = [value for _, value, _ in entries]
         tt = [value for case, value, _ in entries if case == "tt"]
         return [about, conditions, number(min(values)), number(tt[0] if tt else None), number(max(values)),
                 unit, "", kind, ", ".join(str(index + 1) for index in sorted({index for _, _, index in entries}))]
 
-    def worst(prefix, level):
+    def slower(prefix, level):
         """The slower of the rising and falling step, as the settling row takes it."""
-        merged = []
-        for (case, rise, index), (_, fall, _) in zip(figures[f"{prefix}_{level}_rise"],
-                                                     figures[f"{prefix}_{level}_fall"]):
-            merged.append((case, max(rise, fall), index))
-        figures[f"{prefix}_{level}"] = merged
-        return f"{prefix}_{level}"
+        return [(case, max(rise, fall), index) for (case, rise, index), (_, fall, _)
+                in zip(named(f"{prefix}_{level}_rise"), named(f"{prefix}_{level}_fall"))]
 
     corners = ", ".join(CORNERS)
     for setting in (1, 2, 4):
         for kind, name in (("model", f"gain_err_model_pct_{setting}"), (source, f"gain_err_tran_pct_{setting}")):
-            lines.append(line(f"Gain error at gain {setting}", f"out 0.65 to 1.15 V, {corners}", name, "%", kind))
+            lines.append(line(f"Gain error at gain {setting}", f"out 0.65 to 1.15 V, {corners}", named(name), "%", kind))
     for kind, name in (("model", "noise_model_nv"), (source, "noise_tran_nv")):
-        lines.append(line("Input noise at 1 MHz", f"vcm 0.9 V, {corners}", name, "nV/rtHz", kind))
+        lines.append(line("Input noise at 1 MHz", f"vcm 0.9 V, {corners}", named(name), "nV/rtHz", kind))
     for level, volts in (("150mv", "0.15"), ("650mv", "0.65"), ("1150mv", "1.15")):
         for kind, prefix in (("model", "settle_model_ns"), (source, "settle_tran_ns")):
             lines.append(line("Settling to 1 mV, 0.5 V step", f"from {volts} V, slower direction, {corners}",
-                              worst(prefix, level), "ns", kind))
+                              slower(prefix, level), "ns", kind))
     return lines
 
 

@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from r2r import measure, model
+from r2r import measure, model, post
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches"
@@ -83,19 +83,18 @@ def printed(folder, name):
     return float(found[-1])
 
 
-def record(folder, name):
-    path = Path(folder) / name
-    if not path.is_file():
-        raise BenchError(f"{path} was not written")
-    return np.loadtxt(path, skiprows=1, ndmin=2)
+def record(folder, name, columns):
+    try:
+        return post.read_record(str(Path(folder) / name), columns)
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 def loop_gain(folder):
-    vinj = record(folder, "vinj.dat")
-    iinj = record(folder, "iinj.dat")
-    vx, vy = vinj[:, 1] + 1j * vinj[:, 2], vinj[:, 3] + 1j * vinj[:, 4]
-    ix, iy = iinj[:, 1] + 1j * iinj[:, 2], iinj[:, 3] + 1j * iinj[:, 4]
-    return vinj[:, 0], measure.double_injection(vx, vy, ix, iy)
+    try:
+        return post.double_injection_record(str(Path(folder) / "vinj.dat"), str(Path(folder) / "iinj.dat"))
+    except measure.MeasureError as error:
+        raise BenchError(str(error)) from None
 
 
 # ---------------------------------------------------------------- parameters
@@ -105,15 +104,13 @@ OPERATING = ("v(vgate)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.dna)", "v(x
              "v(xdut.rpb)", "v(xdut.va)", "v(xdut.vb)", "i(vinj)")
 
 
-def running_loops(runner):
-    """Operating point and loop gain with the gm loop running, at each level."""
-    found = {}
-    for level in LEVELS + (NOISE_LEVEL,):
-        folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
-        point = {name: printed(folder, name) for name in OPERATING}
-        frequency, gain = loop_gain(folder)
-        found[level] = (point, model.fit_loop(frequency, gain), abs(gain[0]))
-    return found
+def running_loop(runner, level):
+    """Operating point, fitted loop and low-frequency loop gain with the gm
+    loop running."""
+    folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
+    point = {name: printed(folder, name) for name in OPERATING}
+    frequency, gain = loop_gain(folder)
+    return point, model.fit_loop(frequency, gain), abs(gain[0])
 
 
 def step_parameters(runner, loops, start, stop):
@@ -127,8 +124,8 @@ def step_parameters(runner, loops, start, stop):
 
     # open-loop slope where out crosses the middle of the step
     folder = runner.run(f"slew_{tag}", "model/slew.sp", vstart=start, vstop=stop, vgate_hold=begin["v(vgate)"])
-    trace = record(folder, "slew.dat")
-    time, out = trace[:, 0], trace[:, 1] * math.copysign(1, stop - start)
+    time, out = record(folder, "slew.dat", ["time", "v(out)"])
+    out = out * math.copysign(1, stop - start)
     middle = 0.5 * (start + stop) * math.copysign(1, stop - start)
     crossed = np.flatnonzero((time > 11e-9) & (out > middle))
     if len(crossed) == 0 or crossed[0] == 0:
@@ -137,9 +134,9 @@ def step_parameters(runner, loops, start, stop):
     slew_rate = (out[k] - out[k - 1]) / (time[k] - time[k - 1])
 
     folder = runner.run(f"recover_{tag}", "model/recover.sp", vstart=start, vstop=stop)
-    trace = record(folder, "recover.dat")
+    time, control_n, control_p = record(folder, "recover.dat", ["time", "v(xdut.vctl_n)", "v(xdut.vctl_p)"])
     recovery_time, share = model.recovery_share(
-        trace[:, 0] - 10e-9, [trace[:, 2], trace[:, 3]],
+        time - 10e-9, [control_n, control_p],
         [begin["v(xdut.vctl_n)"], begin["v(xdut.vctl_p)"]],
         [end["v(xdut.vctl_n)"], end["v(xdut.vctl_p)"]])
     return held, slew_rate, recovery_time, share
@@ -147,9 +144,9 @@ def step_parameters(runner, loops, start, stop):
 
 def transistor_settling(runner, start):
     folder = runner.run(f"step_{start}", "model/step.sp", vstart=start)
-    trace = record(folder, "step.dat")
-    rising, _ = measure.settling_time(trace[:, 0], trace[:, 1], 20e-9, 720e-9)
-    falling, _ = measure.settling_time(trace[:, 0], trace[:, 1], 720e-9, 1420e-9)
+    time, out = record(folder, "step.dat", ["time", "v(out)"])
+    rising, _ = measure.settling_time(time, out, 20e-9, 720e-9)
+    falling, _ = measure.settling_time(time, out, 720e-9, 1420e-9)
     return rising, falling
 
 
@@ -193,6 +190,11 @@ def open_loop(runner, loops, setting, level, ratio):
     return abs(loop_gain(folder)[1][0]) / ratio, printed(folder, "i(vinj)")
 
 
+def tap_ratio(folder, setting):
+    """Feedback ratio beta, the mean of the tap at both output levels."""
+    return 0.5 * (printed(folder, f"tap_low_{setting}") + printed(folder, f"tap_high_{setting}"))
+
+
 def gain(runner, loops, figures):
     folder = runner.run("gain", "model/gain.sp", vlow=0.65, vhigh=1.15)
     for setting in (1, 2, 4):
@@ -200,7 +202,7 @@ def gain(runner, loops, figures):
         high = printed(folder, f"out_high_{setting}"), printed(folder, f"in_high_{setting}")
         transistors = 100 * ((high[0] - low[0]) / (high[1] - low[1]) / setting - 1)
 
-        ratio = 0.5 * (printed(folder, f"tap_low_{setting}") + printed(folder, f"tap_high_{setting}"))
+        ratio = tap_ratio(folder, setting)
         switch_ohm = (printed(folder, f"pushed_{setting}") - printed(folder, f"across_{setting}")) / 1e-6
         a0_low, gate_low = open_loop(runner, loops, setting, 0.65, ratio)
         a0_high, gate_high = open_loop(runner, loops, setting, 1.15, ratio)
@@ -213,6 +215,7 @@ def gain(runner, loops, figures):
 
 
 def noise(runner, loops, temperature_c, figures):
+    """Needs the gain-1 switch resistance that gain() has put in figures."""
     point, _, _ = loops[NOISE_LEVEL]
     levels = {name: point[f"v(xdut.{name})"] for name in
               ("dna", "dnb", "dpa", "dpb", "rna", "rnb", "rpa", "rpb", "va", "vb", "vctl_n", "vctl_p")}
@@ -220,9 +223,7 @@ def noise(runner, loops, temperature_c, figures):
     stage_gm = printed(folder, "gm_stage")
     stage_density = printed(folder, "stage_nv") * 1e-9
     fold_current = printed(folder, "sum_current")
-    gain_folder = runner.folder / "gain"
-    switch_ohm = (printed(gain_folder, "pushed_1") - printed(gain_folder, "across_1")) / 1e-6
-    modelled = model.input_noise(temperature_c + 273.15, SOURCE_OHM, switch_ohm,
+    modelled = model.input_noise(temperature_c + 273.15, SOURCE_OHM, figures["switch_ohm_1"],
                                  stage_density, fold_current, stage_gm)
     folder = runner.run("noise", "noise.sp", vcm=NOISE_LEVEL)
     figures["noise_model_nv"] = modelled * 1e9
@@ -246,12 +247,7 @@ def records(runner, table):
     that the block runs cannot give is written as failed, with its reason."""
     rows = ["record,gain,level_v,model_value,unit,limit,verdict"]
     levels = sorted(set(RECORD_STARTS) | {round(start + STEP, 2) for start in RECORD_STARTS})
-    loops = {}
-    for level in levels:
-        folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
-        point = {name: printed(folder, name) for name in OPERATING}
-        frequency, gain_trace = loop_gain(folder)
-        loops[level] = (point, model.fit_loop(frequency, gain_trace), abs(gain_trace[0]))
+    loops = {level: running_loop(runner, level) for level in levels}
 
     for start in RECORD_STARTS:
         stop = round(start + STEP, 2)
@@ -272,16 +268,14 @@ def records(runner, table):
     # level and beta from the tap
     folder = runner.run("gain", "model/gain.sp", vlow=0.65, vhigh=1.15)
     for setting in (1, 2, 4):
-        ratio = 0.5 * (printed(folder, f"tap_low_{setting}") + printed(folder, f"tap_high_{setting}"))
+        ratio = tap_ratio(folder, setting)
         for output in RECORD_OUTPUTS:
             try:
-                trace = loop_gain(runner.run(f"loop_gain{setting}_{output}", "model/loop.sp",
-                                             vcm=output / setting, gain=setting))[1]
+                open_loop_gain, _ = open_loop(runner, loops, setting, output, ratio)
             except (BenchError, ValueError) as error:
                 rows.append(f"output error,{setting},{output},,mV,{FUNCTION_LIMIT_MV},"
                             f"failed: {str(error).replace(',', ';')}")
                 continue
-            open_loop_gain = abs(trace[0]) / ratio
             error_mv = 1e3 * output * ((1 - 1 / (open_loop_gain * ratio)) / (setting * ratio) - 1)
             verdict = "met" if abs(error_mv) <= FUNCTION_LIMIT_MV else "missed"
             rows.append(f"output error,{setting},{output},{error_mv:.4f},mV,{FUNCTION_LIMIT_MV},{verdict}")
@@ -359,7 +353,7 @@ def main(argv=None):
             records(runner, arguments.records)
             return 0
         figures = {}
-        loops = running_loops(runner)
+        loops = {level: running_loop(runner, level) for level in LEVELS + (NOISE_LEVEL,)}
         gain(runner, loops, figures)
         noise(runner, loops, temperature, figures)
         settling(runner, loops, figures)

@@ -59,12 +59,18 @@ def pairs(text):
 
 # ---------------------------------------------------------------- figures
 
-def loop(arguments):
-    frequency, (vx, vy) = complex_columns(arguments.voltage, ["vx", "vy"])
-    frequency_i, (ix, iy) = complex_columns(arguments.current, ["ix", "iy"])
+def double_injection_record(voltage, current):
+    """Frequency and loop gain from the records of the two injections."""
+    frequency, (vx, vy) = complex_columns(voltage, ["vx", "vy"])
+    frequency_i, (ix, iy) = complex_columns(current, ["ix", "iy"])
     if len(frequency) != len(frequency_i) or np.any(frequency != frequency_i):
         raise measure.MeasureError("the two injections were run on different frequencies")
-    ugb, margin = measure.loop_margin(frequency, measure.double_injection(vx, vy, ix, iy))
+    return frequency, measure.double_injection(vx, vy, ix, iy)
+
+
+def loop(arguments):
+    frequency, loop_gain = double_injection_record(arguments.voltage, arguments.current)
+    ugb, margin = measure.loop_margin(frequency, loop_gain)
     return {"ugb_mhz": ugb / 1e6, "pm_deg": margin}
 
 
