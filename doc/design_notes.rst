@@ -309,12 +309,12 @@ The model (``r2r/model.py``, run by the model bench) settles each 0.5 V step in 
 30. Model integration
 =====================
 
-The first model integrated its loop with forward Euler at 20 ps. On a fitted loop whose non-dominant pole lay far above crossover (a test loop with a 10 GHz pole) it grew without bound. The loop's linear part is now stepped exactly, through the matrix exponential of its state matrix with the integrator's clipped rate held over each step. The held loop from 0.15 to 0.65 V crosses at 42 MHz with 39 deg, where a fit with two non-dominant poles missed by 0.39 neper; the fit now tries two and three poles and keeps the better stable one.
+The first model integrated its loop with forward Euler at 20 ps. On a fitted loop whose non-dominant pole lay far above crossover (a test loop with a 10 GHz pole) it grew without bound. The loop's linear part is now stepped exactly, through the matrix exponential of its state matrix with the integrator's clipped rate held over each step. The held loop below is from the model bench's block runs at tt, core blocks extracted. The held loop from 0.15 to 0.65 V crosses at 42 MHz with 39 deg, where a fit with two non-dominant poles missed by 0.39 neper; the fit now tries two and three poles and keeps the better stable one.
 
 31. Summing-stage noise lost in its holding sources
 ===================================================
 
-The first noise model held the fold nodes of the summing stage at their operating levels with ideal sources and took their currents as the stage's noise. It gave 1.6 nV/rtHz for the summing stage and 10.8 nV/rtHz in all at tt and 0.9 V, against 19.6 nV/rtHz on the transistors. The bottom mirror's diode-side noise went into the source at dpb instead of through the cascode into the mirror gate. The fold nodes are now held only at DC, through 1 H, the output is held, and the noise current into it is referred back to a current at the fold; the summing stage then gives 16.1 nV/rtHz and the model 19.9 against 19.6 nV/rtHz.
+The first noise model held the fold nodes of the summing stage at their operating levels with ideal sources and took their currents as the stage's noise. It gave 1.6 nV/rtHz for the summing stage and 10.8 nV/rtHz in all at tt and 0.9 V, against 19.6 nV/rtHz on the transistors. The bottom mirror's diode-side noise went into the source at dpb instead of through the cascode into the mirror gate. These figures are from the model bench's block runs and the noise bench's deck at tt, core blocks extracted. The fold nodes are now held only at DC, through 1 H, the output is held, and the noise current into it is referred back to a current at the fold; the summing stage then gives 16.1 nV/rtHz and the model 19.9 against 19.6 nV/rtHz.
 
 32. Flow settings path
 ======================
@@ -324,12 +324,12 @@ The first run of the OpenROAD flow for r2r_ctrl stopped in synthesis with no rul
 33. Routed gates in every bench
 ===============================
 
-With the routed gates inside r2r_driver for every bench, the power and settling figures did not move (1.297583 against 1.297582 mW, 76.377 against 76.3765 ns at tt), but their run time grew by 30 % and 60 %. The gates were kept to the function bench, which includes them itself, and the benches that set the gain once at most keep the d_cosim model.
+With the routed gates inside r2r_driver for every bench, the power and settling figures did not move (1.297583 against 1.297582 mW, 76.377 against 76.3765 ns at tt), but their run time grew by 30 % and 60 % (``signoff sim`` of each bench at tt, core blocks extracted). The gates were kept to the function bench, which includes them itself, and the benches that set the gain once at most keep the d_cosim model.
 
 34. Supply rejection at 1.65 V
 ==============================
 
-At 10 kHz the rejection at gain 1 reads 67.6 to 69.2 dB at 0.15 and 0.9 V but 47.1 dB (tt), 50.7 dB (ss_cold) and 50.8 dB (ff_hot) at 1.65 V. The gain-1 loop gain at 1.65 V is flat at 45 to 51 dB from 1 kHz to 10 kHz against 63 to 64 dB at 0.9 V, so the rejection there follows the loop gain, which the output stage loses with out near vdd (note 27). The project's row asks for 46 dB and is met with 1.1 dB to spare at tt. No fix was tried.
+In ``signoff sim`` of the supply rejection bench at each corner (core blocks extracted), and again in the CI run of commit 0046570, the rejection at gain 1 at 10 kHz reads 67.6 to 69.2 dB at 0.15 and 0.9 V but 47.1 dB (tt), 50.7 dB (ss_cold) and 50.8 dB (ff_hot) at 1.65 V. The gain-1 loop gain at 1.65 V is flat at 45 to 51 dB from 1 kHz to 10 kHz against 63 to 64 dB at 0.9 V, so the rejection there follows the loop gain, which the output stage loses with out near vdd (note 27). The project's row asks for 46 dB and is met with 1.1 dB to spare at tt. No fix was tried.
 
 35. Distortion at gain 2
 ========================
@@ -356,4 +356,9 @@ None reaches -60 dBc, and the last two take phase margin that the gain-1 loop do
 36. Run time of the sign-off
 ============================
 
-With the model bench (about 9 minutes a corner) and the function bench on the routed gates (about 9 minutes a corner against 3 with d_cosim), ``make test`` took 33 min 41 s on 8 cores, while a model record run shared one core with it. The gm sweep reset the circuit at each of its 31 common modes, which reparsed it and repeated dynamic gmin stepping; it now alters the input source and keeps the circuit, which gave the same figures (3.40546 % at ss_cold, worst mismatch sample 5.8876 %) in 15 % less time. The settling bench held each level for 1.5 us after a 0.5 us start; it now holds 1.2 us, three times the specification's 400 ns, after 0.3 us, and gave 144.29 against 144.26 ns at tt from 0.15 V.
+With the model bench (about 9 minutes a corner) and the function bench on the routed gates (about 9 minutes a corner against 3 with d_cosim), ``make test`` took 33 min 41 s on 8 cores, while a model record run shared one core with it. The gm sweep reset the circuit at each of its 31 common modes, which reparsed it and repeated dynamic gmin stepping; it now alters the input source and keeps the circuit, which gave the same figures in ``signoff sim`` of the gm sweep at ss_cold with the core blocks extracted (3.40546 %, worst mismatch sample 5.8876 %) in 15 % less time. The settling bench held each level for 1.5 us after a 0.5 us start; it now holds 1.2 us, three times the specification's 400 ns, after 0.3 us, and gave 144.29 against 144.26 ns at tt from 0.15 V in ``signoff sim`` with the core blocks extracted.
+
+37. Model bench slips
+=====================
+
+Three faults of the model bench were found in its own runs at tt with the core blocks extracted. The first gain model took the open-loop gain of gains 2 and 4 from the gain-1 loop at the same output level and gave -0.10 % at gain 4 against -0.040 % on the transistors, because with the input near 0.2 V only the p pair conducts and the open-loop gain differs; each gain now has its own loop-gain run at its own input level (-0.053 % at gain 4). Figures named with their level in volts (``settle_err_pct_0.15``) were not taken by signoff, whose figure names end at a dot; the levels are now given in millivolts. The long records stopped at their first block run, because the header and netlist were passed as relative paths and each run works in a folder of its own; the bench now resolves them.
