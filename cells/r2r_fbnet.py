@@ -16,6 +16,9 @@ SIZES = {
     'sn2': ('nfet_01v8_lvt', 4, 1, 0.15, 'pfet_01v8_lvt', 8, 4, 0.35),
     'sn4': ('nfet_01v8', 1, 1, 0.15, 'pfet_01v8', 1, 1, 0.15),
     'drv': ('nfet_01v8', 0.65, 1, 0.15, 'pfet_01v8', 1.3, 1, 0.15),
+    'foot_drv': ('nfet_01v8', 2.6, 1, 0.15, 'pfet_01v8', 2.6, 1, 0.15),
+    'fb_foot': ('nfet_01v8', 100, 10, 0.15),
+    'sn_foot': ('nfet_01v8', 10, 2, 0.15),
 }
 
 NOTES = {
@@ -52,6 +55,19 @@ NOTES = {
     ],
     'sn4': [
         'gain 4, 1.5 kOhm worst',
+    ],
+    'foot_drv': [
+        'foot = sel1 | sel2, a NAND of the inverted selects',
+        'Both strings hang off out only at gains 2 and 4, and at gain 1 they would',
+        'draw up to 100 uA from out for nothing. The foot closes with the first',
+        'edge of a change away from gain 1, while the gain 1 switch still holds.',
+    ],
+    'fb_foot': [
+        'about 5 Ohm at ss, 1.71 V, -40 C: the foot adds to the quarter tap, so',
+        'it costs 3 Rf / R_string of gain at gain 4, under 0.1 %',
+    ],
+    'sn_foot': [
+        'the sense tap only sets the replica centre, 50 Ohm is ample',
     ],
     'wire': [
         'wire load estimates, replace after extraction',
@@ -122,10 +138,27 @@ def switches(heading, common, table):
         o("")
 
 
-string("feedback string", "string", "fb", 8, {"stem": "fb", 0: "vss", 2: "fb_quarter", 4: "fb_half", 8: "out"})
+string("feedback string", "string", "fb", 8, {"stem": "fb", 0: "fb_foot", 2: "fb_quarter", 4: "fb_half", 8: "out"})
 switches("feedback switches", "vinn", (("fb1", "sel0", "out"), ("fb2", "sel1", "fb_half"), ("fb4", "sel2", "fb_quarter")))
-string("sense string", "sense_string", "sn", 32, {"stem": "sense", 0: "vss", 8: "sense_quarter", 16: "sense_half", 32: "out"})
+string("sense string", "sense_string", "sn", 32, {"stem": "sense", 0: "sense_foot", 8: "sense_quarter", 16: "sense_half", 32: "out"})
 switches("sense switches", "vsense", (("sn1", "sel0", "out"), ("sn2", "sel1", "sense_half"), ("sn4", "sel2", "sense_quarter")))
+
+o(title("string feet"))
+o("")
+for line in NOTES["foot_drv"]:
+    o("* " + line)
+n, wn, nfn, ln, p, wp, nfp, lp = SIZES["foot_drv"]
+o(mos("xfoot_n1", "foot", "sel1_bar", "foot_x", "vss", n, wn, nfn, ln))
+o(mos("xfoot_n2", "foot_x", "sel2_bar", "vss", "vss", n, wn, nfn, ln))
+o(mos("xfoot_p1", "foot", "sel1_bar", "vdd", "vdd", p, wp, nfp, lp))
+o(mos("xfoot_p2", "foot", "sel2_bar", "vdd", "vdd", p, wp, nfp, lp))
+o("")
+for key, node in (("fb_foot", "fb_foot"), ("sn_foot", "sense_foot")):
+    for line in NOTES[key]:
+        o("* " + line)
+    model, w, nf, l = SIZES[key]
+    o(mos(f"x{key}", node, "foot", "vss", "vss", model, w, nf, l))
+    o("")
 
 o(title("wire loads"))
 o("")

@@ -28,7 +28,7 @@ xbuf_sel2_p  sel2_buf       sel2_bar  vdd            vdd  sky130_fd_pr__pfet_01v
 * Each 5 kOhm unit is two 2.5 kOhm segments for common-centroid placement.
 * w 2.85 um keeps the quarter-tap mismatch near 0.16 % sigma, half that of
 * 1.41 um, at a quarter of the area and capacitance of 5.73 um.
-xrfb1        fb_1           vss            vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
+xrfb1        fb_1           fb_foot        vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrfb2        fb_quarter     fb_1           vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrfb3        fb_3           fb_quarter     vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrfb4        fb_half        fb_3           vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
@@ -58,7 +58,7 @@ xfb4_p       vinn           sel2_bar  fb_quarter     vdd  sky130_fd_pr__pfet_01v
 * -------------------------------------------------------------- sense string
 
 * same unit, taps 4 and 8 units up
-xrsn1        sense_1        vss            vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
+xrsn1        sense_1        sense_foot     vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrsn2        sense_2        sense_1        vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrsn3        sense_3        sense_2        vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
 xrsn4        sense_4        sense_3        vss  sky130_fd_pr__res_high_po  w=2.85  l=20.7
@@ -104,6 +104,24 @@ xsn2_p       vsense         sel1_bar  sense_half     vdd  sky130_fd_pr__pfet_01v
 * gain 4, 1.5 kOhm worst
 xsn4_n       vsense         sel2_buf  sense_quarter  vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xsn4_p       vsense         sel2_bar  sense_quarter  vdd  sky130_fd_pr__pfet_01v8      w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* --------------------------------------------------------------- string feet
+
+* foot = sel1 | sel2, a NAND of the inverted selects
+* Both strings hang off out only at gains 2 and 4, and at gain 1 they would
+* draw up to 100 uA from out for nothing. The foot closes with the first
+* edge of a change away from gain 1, while the gain 1 switch still holds.
+xfoot_n1     foot           sel1_bar  foot_x         vss  sky130_fd_pr__nfet_01v8      w=2.6  l=0.15 nf=1  ad=0.754  as=0.754  pd=5.78  ps=5.78
+xfoot_n2     foot_x         sel2_bar  vss            vss  sky130_fd_pr__nfet_01v8      w=2.6  l=0.15 nf=1  ad=0.754  as=0.754  pd=5.78  ps=5.78
+xfoot_p1     foot           sel1_bar  vdd            vdd  sky130_fd_pr__pfet_01v8      w=2.6  l=0.15 nf=1  ad=0.754  as=0.754  pd=5.78  ps=5.78
+xfoot_p2     foot           sel2_bar  vdd            vdd  sky130_fd_pr__pfet_01v8      w=2.6  l=0.15 nf=1  ad=0.754  as=0.754  pd=5.78  ps=5.78
+
+* about 5 Ohm at ss, 1.71 V, -40 C: the foot adds to the quarter tap, so
+* it costs 3 Rf / R_string of gain at gain 4, under 0.1 %
+xfb_foot     fb_foot        foot      vss            vss  sky130_fd_pr__nfet_01v8      w=100  l=0.15 nf=10 ad=14.5   as=17.4   pd=102.9 ps=123.5
+
+* the sense tap only sets the replica centre, 50 Ohm is ample
+xsn_foot     sense_foot     foot      vss            vss  sky130_fd_pr__nfet_01v8      w=10   l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16
 
 * ---------------------------------------------------------------- wire loads
 
