@@ -3,11 +3,19 @@
 # ---------------------------------------------------------------------------
 
 IVERILOG ?= iverilog
-PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/r2r_driver.toml
 
 BUILD    := build
+
+# Python steps run in a virtual environment under build/, whose bin/ leads
+# PATH for every recipe, so signoff's post scripts and command benches take
+# its python3 too. Current Debian refuses pip outside one (PEP 668).
+SYSTEM_PYTHON ?= python3
+VENV          := $(CURDIR)/$(BUILD)/venv
+PYTHON        := $(VENV)/bin/python3
+export VIRTUAL_ENV := $(VENV)
+export PATH        := $(VENV)/bin:$(PATH)
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
@@ -43,14 +51,14 @@ KIT_CELLS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 
 flow: $(FLOW_OUT)/6_final.v
 
-$(FLOW_OUT)/6_final.v: $(FLOW_SRC)
+$(FLOW_OUT)/6_final.v: $(FLOW_SRC) | $(VENV)/ready
 	rm -rf $(BUILD)/flow
 	bash flow/run.sh
 
 # routed netlist as kit cells, for the function bench
 gates: $(BUILD)/gates/r2r_ctrl.spice
 
-$(BUILD)/gates/r2r_ctrl.spice: $(FLOW_OUT)/6_final.v r2r/gates.py
+$(BUILD)/gates/r2r_ctrl.spice: $(FLOW_OUT)/6_final.v r2r/gates.py | $(VENV)/ready
 	$(PYTHON) -m r2r.gates $< $(KIT_CELLS) $@
 
 # ---------------------------------------------------------------------------
@@ -83,12 +91,16 @@ layout-png: layout
 sim: gates layout
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
-# Python packages that the scripts import, into the running Python
+# Python packages that the scripts import, into the virtual environment
 PYTHON_PACKAGES := numpy pytest
 PIP := $(PYTHON) -m pip install -q --disable-pip-version-check
 
-python-packages:
+$(VENV)/ready:
+	$(SYSTEM_PYTHON) -m venv $(VENV)
 	$(PIP) $(PYTHON_PACKAGES)
+	touch $@
+
+python-packages: $(VENV)/ready
 
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
@@ -112,13 +124,13 @@ signoff: rtl gates layout python-packages
 
 # Mismatch budget by device group, outside CI, at one corner
 BUDGET_CORNER ?= ss_cold
-budget: rtl
+budget: rtl python-packages
 	$(SIGNOFF) sim $(CONFIG) gm_sweep --corner $(BUDGET_CORNER) --samples 2 --schematic
 	$(PYTHON) -m r2r.budget $(BUILD)/signoff/r2r_driver.sim.gm_sweep/spec/gm_sweep/$(BUDGET_CORNER)_sample_1 $(BUILD)/budget/$(BUDGET_CORNER)
 
-# Corner crossings, outside CI: each block's shortest bench at the low
-# supply, slow and cold, fast and hot, and passives against transistors.
-crossings: rtl
+# Corner crossings, outside CI: every per-corner row of the driver on the
+# extracted core, at the crossings of the ranges that CI's corners leave out.
+crossings: rtl gates layout python-packages
 	$(SIGNOFF) run benches/crossings.toml
 
 # Long records of the model, outside CI: settling from every start level
@@ -140,7 +152,7 @@ test: pytest signoff
 # CI. Later folders in DATASHEET_RUNS replace the benches they hold.
 DATASHEET_RUNS ?= $(BUILD)/signoff/r2r_driver
 .PHONY: datasheet
-datasheet:
+datasheet: python-packages
 	@for run in $(DATASHEET_RUNS); do \
 	    test -f $$run/spec/values.csv || { echo "datasheet: no sign-off run in $$run, make test writes it" >&2; exit 1; }; \
 	done

@@ -1,20 +1,18 @@
 * saturation.sp  smallest Vds - Vdsat at the operating point, gain 1
 * ---------------------------------------------------------------------------
-* Every MOSFET that must stay saturated is listed below; the figure is the
-* smallest Vds - Vdsat over the list, in mV, and the worst device is
-* echoed. The margins are read from device probes, which extraction
-* renumbers, so this deck runs on the schematic netlists in a
-* configuration of its own (signoff/r2r_saturation.toml).
+* Every MOSFET of the input, summing, gm loop and bias blocks is listed
+* below. The figure is the smallest Vds - Vdsat, in mV, over the devices
+* that conduct at {vcm}. The margins are read from device probes, which
+* extraction renumbers, so this deck runs on the schematic netlists in a
+* configuration of its own.
 *
-* Left out, with the reason:
-*   pair and tails of the type that is off at its rail: the n pair and its
-*   tails at 0.15 V, the p pair and its tails at 1.65 V (at ff, 105 C the p
-*   pair still conducts at 1.65 V on a tail in triode, as it fades out)
-*   class-AB control and output devices at 0.15 and 1.65 V, where out sits
-*   at a rail with one output device in triode
-*   xq21, the V-to-I limiter, which is in triode until it limits
-*   xq3 and xq4, the centre clamps, which are off inside their levels
-*   the gain network: switches conduct in triode, drivers are logic
+* A device counts as off, and is left out with its currents echoed, when
+* it carries under 5 % of its own current at 0.9 V (the pair and tails of
+* the type that is off at its rail, the class-AB control device that is
+* cut) or under 0.1 uA (centre clamps inside their levels). 5 % keeps the
+* output device that the class-AB loop turns down in the list. The gain
+* network is not listed: its switches sit in triode when closed and its
+* drivers are logic.
 
 .include ../cells/r2r_driver.spice
 
@@ -40,17 +38,26 @@ set pl = msky130_fd_pr__pfet_01v8_lvt
 set ns = msky130_fd_pr__nfet_01v8
 set ps = msky130_fd_pr__pfet_01v8
 
-* summing stage and floating source
-set devices = ( xclass.xm5.$pl xclass.xm6.$pl xclass.xm7.$pl xclass.xm8.$pl xclass.xm9.$nl xclass.xm10.$nl )
-set devices = ( $devices xclass.xm11.$nl xclass.xm12.$nl xclass.xm13.$nl xclass.xm14.$pl )
+* input pairs, replicas and tails
+set devices = ( xinput.xmna.$nl xinput.xmnb.$nl xinput.xmpa.$pl xinput.xmpb.$pl )
+set devices = ( $devices xinput.xrna1.$nl xinput.xrna2.$nl xinput.xrnb1.$nl xinput.xrnb2.$nl )
+set devices = ( $devices xinput.xrpa1.$pl xinput.xrpa2.$pl xinput.xrpb1.$pl xinput.xrpb2.$pl )
+set devices = ( $devices xinput.xmtn.$nl xinput.xrtn1.$nl xinput.xrtn2.$nl )
+set devices = ( $devices xinput.xmtp.$pl xinput.xrtp1.$pl xinput.xrtp2.$pl )
+
+* summing stage and output
+set devices = ( $devices xclass.xm5.$pl xclass.xm6.$pl xclass.xm7.$pl xclass.xm8.$pl )
+set devices = ( $devices xclass.xm9.$nl xclass.xm10.$nl xclass.xm11.$nl xclass.xm12.$nl )
+set devices = ( $devices xclass.xm13.$nl xclass.xm14.$pl xclass.xm15.$nl xclass.xm16.$pl )
+set devices = ( $devices xclass.xm17.$pl xclass.xm18.$nl )
 
 * gm loop
-set devices = ( $devices xgm.xq1.$pl xgm.xq2.$ns xgm.xq5.$pl xgm.xq6.$ns )
+set devices = ( $devices xgm.xq1.$pl xgm.xq2.$ns xgm.xq3.$ns xgm.xq4.$ps xgm.xq5.$pl xgm.xq6.$ns )
 set devices = ( $devices xgm.xq7a.$nl xgm.xq7b.$nl xgm.xq8a.$nl xgm.xq8b.$nl )
 set devices = ( $devices xgm.xq9a.$ns xgm.xq9b.$ns xgm.xq10a.$ns xgm.xq10b.$ns )
 set devices = ( $devices xgm.xq11.$pl xgm.xq12.$pl xgm.xq13.$pl xgm.xq14.$pl xgm.xq15.$nl xgm.xq16.$nl )
 set devices = ( $devices xgm.xq17.$nl xgm.xq18.$nl xgm.xq19a.$nl xgm.xq19b.$nl xgm.xq20a.$pl xgm.xq20b.$pl )
-set devices = ( $devices xgm.xq22.$pl xgm.xq23.$pl xgm.xq24.$nl xgm.xq25.$nl xgm.xq26.$pl )
+set devices = ( $devices xgm.xq21.$pl xgm.xq22.$pl xgm.xq23.$pl xgm.xq24.$nl xgm.xq25.$nl xgm.xq26.$pl )
 
 * bias references
 set devices = ( $devices xbias.xmb0.$ns xbias.xmb1.$ns xbias.xmb2.$pl xbias.xmb3.$ns xbias.xmb4.$pl )
@@ -61,36 +68,58 @@ set devices = ( $devices xbias.xmb22.$ns xbias.xmb23.$pl xbias.xmb24.$nl xbias.x
 set devices = ( $devices xbias.xmb27.$pl xbias.xmb28.$pl xbias.xmb29.$ns xbias.xmb30.$pl xbias.xmb31.$pl )
 set devices = ( $devices xbias.xmb32.$ns )
 
-* input pairs and tails by common mode
-if level > 0.5
-  set devices = ( $devices xinput.xmna.$nl xinput.xmnb.$nl xinput.xrna1.$nl xinput.xrna2.$nl )
-  set devices = ( $devices xinput.xrnb1.$nl xinput.xrnb2.$nl xinput.xmtn.$nl xinput.xrtn1.$nl xinput.xrtn2.$nl )
+* mid-rail currents
+alter vsrc dc = 0.9
+op
+let midrail = vector(200)
+let k = 0
+foreach device $devices
+  let midrail[k] = abs(@m.xdut.{$device}[id])
+  let k = k + 1
 end
-if level < 1.3
-  set devices = ( $devices xinput.xmpa.$pl xinput.xmpb.$pl xinput.xrpa1.$pl xinput.xrpa2.$pl )
-  set devices = ( $devices xinput.xrpb1.$pl xinput.xrpb2.$pl xinput.xmtp.$pl xinput.xrtp1.$pl xinput.xrtp2.$pl )
-end
+set midplot = $curplot
 
-* output stage mid-rail only
-if level > 0.5
-  if level < 1.3
-    set devices = ( $devices xclass.xm15.$nl xclass.xm16.$pl xclass.xm17.$pl xclass.xm18.$nl )
-  end
-end
-
+* margins at the level
+alter vsrc dc = $&level
 op
 let worst = 10
+let counted = 0
 set worst_device = none
+let k = 0
 foreach device $devices
+  let current = abs(@m.xdut.{$device}[id])
+  let reference = {$midplot}.midrail[k]
   let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
-  if margin < worst
-    let worst = margin
-    set worst_device = $device
+  if current < 0.05 * reference
+    echo "saturation: off, under 5 % of its 0.9 V current: $device $&current A of $&reference A"
+  else
+    if current < 1e-7
+      echo "saturation: off, under 0.1 uA: $device $&current A"
+    else
+      if reference < 1e-7
+        echo "saturation: counted, conducts only away from 0.9 V: $device $&current A"
+      end
+      let counted = counted + 1
+      if margin < 0.03
+        echo "saturation: under 30 mV: $device $&margin V at $&current A"
+      end
+      if margin < worst
+        let worst = margin
+        set worst_device = $device
+      end
+    end
   end
+  let k = k + 1
 end
-let sat_margin_mv = 1000 * worst
-echo "saturation: smallest margin on $worst_device"
-print sat_margin_mv
+
+* a short device list would pass on what it leaves out
+if k > 199
+  echo "saturation: more devices than the current table holds"
+else
+  let sat_margin_mv = 1000 * worst
+  echo "saturation: $&counted of $&k devices counted, smallest margin on $worst_device"
+  print sat_margin_mv
+end
 .endc
 
 .end

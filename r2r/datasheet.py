@@ -17,7 +17,7 @@ import numpy as np
 from r2r import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ("tt", "ss_cold", "ff_hot")
+CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_1v71")
 COMMON_MODES = ("0.15", "0.9", "1.65")
 DRAWN = ("r2r_input", "r2r_classab", "r2r_gmloop")
 LAYOUT_PICTURES = tuple(f"{cell}_layout.png" for cell in DRAWN)
@@ -297,7 +297,7 @@ def read_gm(run):
               f"gm variation at {corner}")
         series[corner] = (cm, gm)
     return Curve("r2r_gm", "Input gm over common mode", ", ".join(CORNERS),
-                 "Total input gm over the common mode at three corners.",
+                 "Total input gm over the common mode at four corners.",
                  runs, curve_label(run, runs), draw_gm, series)
 
 
@@ -329,7 +329,7 @@ def read_settle(run, vstart="0.65"):
         agree(worst * 1e9, run.row("settling", corner=corner, vstart=vstart).value, f"settling at {corner}")
         series[corner] = (time, out)
     return Curve("r2r_step", f"0.5 V step at gain 1 from {vstart} V", ", ".join(CORNERS),
-                 f"Output for a 0.5 V input step from {vstart} V and back at gain 1, 10 pF load, at three corners.",
+                 f"Output for a 0.5 V input step from {vstart} V and back at gain 1, 10 pF load, at four corners.",
                  runs, curve_label(run, runs), draw_settle, {"steps": steps, "series": series})
 
 
@@ -406,7 +406,7 @@ def read_startup(run):
         run.row("startup_time", corner=corner)
         series[corner] = (time, out, control)
     return Curve("r2r_startup", "Start-up after a 1 us supply ramp", ", ".join(CORNERS),
-                 "Output and n tail control with inp at 0.9 V while the supply ramps up in 1 us, at three corners.",
+                 "Output and n tail control with inp at 0.9 V while the supply ramps up in 1 us, at four corners.",
                  runs, curve_label(run, runs), draw_startup, series)
 
 
@@ -414,7 +414,7 @@ def read_startup(run):
 # Curves: drawing
 # ---------------------------------------------------------------------------
 
-COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red",
+COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red", "ff_hot_1v71": "tab:brown",
            "0.15": "tab:purple", "0.9": "tab:blue", "1.65": "tab:orange"}
 
 
@@ -766,7 +766,7 @@ def characteristics_text(command, config, corners, run):
     extracted, schematic = splits.pop()
 
     text = banner(command)
-    text += "The figures are given over three corners of process, supply, temperature and passives.\n\n"
+    text += "The figures are given over four corners of process, supply, temperature and passives.\n\n"
     text += list_table(corner_lines(corners),
                        ["Corner", "Process", "vdd (V)", "Temperature (C)", "Resistors and capacitors"],
                        [12, 10, 10, 14, 20]) + "\n"
