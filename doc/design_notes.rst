@@ -334,7 +334,7 @@ In ``signoff sim`` of the supply rejection bench at each corner (core blocks ext
 35. Distortion at gain 2
 ========================
 
-The distortion stretch row reads -44.8 dBc at tt against -60 dBc. The figures of this note come from copies of the distortion deck on r2r_analog with the gain-2 selects held, the extracted core netlist of the tt run and the tone and analysis window of the bench; they reproduce the bench's -44.8 dBc. The second harmonic dominates (HD2 -44.8, HD3 -52.5, HD4 -51.5, HD5 -56.1 dBc). A DC sweep of the same circuit over the tone's input range (0.175 to 0.675 V) gives HD2 of -90.5 dBc through its static transfer, so the distortion is dynamic. Over one period of the tone the tail controls swing by 57 mV (vctl_n) and 87 mV (vctl_p), as the input crosses the n pair's turn-on near 0.3 to 0.5 V, and the gm loop (crossover 0.6 to 1.3 MHz) follows that swing at 250 kHz with a lag. The input stage's gm therefore varies over the period, and the error that the loop leaves at 250 kHz (its loop gain there is about 30 dB at gain 2) varies with it, which is an even-order error. With the V-to-I input held at its 0.425 V level, so that the tails do not move at all, HD2 rises to -39.9 dBc, so the loop's tracking already gains 5 dB.
+The distortion stretch row reads -44.8 dBc at tt against -60 dBc. The figures of this note come from copies of the distortion deck on r2r_analog with the gain-2 selects held, the extracted core netlist of the tt run and the tone and analysis window of the bench; they reproduce the bench's -44.8 dBc. The second harmonic dominates (HD2 -44.8, HD3 -52.5, HD4 -51.5, HD5 -56.1 dBc). A DC sweep of the same circuit over the tone's input range (0.175 to 0.675 V) gives HD2 of -90.5 dBc through its static transfer, so the distortion is dynamic. Over one period of the tone the tail controls swing by 57 mV (vctl_n) and 87 mV (vctl_p), as the input crosses the n pair's turn-on near 0.3 to 0.5 V. Two lags keep the tails from following that swing at 250 kHz. The first is the sense path, through which the replica sees the main pairs' common mode: its phase reaches -45 deg at 2.2 to 2.5 MHz (the model bench's block runs of note 29), a delay of about 65 to 70 ns. The tone moves the input by up to 0.39 V/us, so the replica trails the main pairs by up to about 27 mV of common mode, which in the crossover is a large share of gm. The design review of the first release (finding 21) puts it at about 13 % of gm and near -55 dBc with an ideal gm loop, an estimate by hand that was not run here. The second is the gm loop's own crossover (0.6 to 1.3 MHz). The input stage's gm therefore varies over the period, and the error that the amplifier leaves at 250 kHz (its loop gain there is about 30 dB at gain 2) varies with it, which is an even-order error. With the V-to-I input held at its 0.425 V level, so that the tails do not move at all, HD2 rises to -39.9 dBc, so the loop's tracking already gains 5 dB.
 
 Three attempts were recorded, each in the same copy of the deck:
 
@@ -351,7 +351,7 @@ Three attempts were recorded, each in the same copy of the deck:
    * - both
      - -49.7 dBc
 
-None reaches -60 dBc, and the last two take phase margin that the gain-1 loop does not have to give (58.6 deg at ff_hot against 55); their margins were not run. Reaching -60 dBc would need about 10 dB more loop gain at 250 kHz or a gm that holds over the period without the loop, that is tail currents steered from the common mode directly. Neither fits this architecture, so the design stays as it is and the stretch row stays missed.
+None reaches -60 dBc, and the last two take phase margin that the gain-1 loop does not have to give (58.6 deg at ff_hot against 55); their margins were not run. All three act on the gm loop's lag alone and leave the sense path's, which by the estimate above keeps the distortion near -55 dBc even with an ideal gm loop, so no change of cint or Cc can reach -60 dBc. The route there is a feed-forward tail current switch driven by the common mode, with the gm loop left as a slow trim of its level. That is new architecture, not built in this release, so the stretch row stays missed.
 
 36. Run time of the sign-off
 ============================
