@@ -12,8 +12,8 @@ vdd   vdd 0 {vdd}
 * bias lines at their typical levels
 vcp   vcp  0 {vdd - 0.626}
 vcn   vcn  0 0.944
-vabn  vabn 0 1.288
-vabp  vabp 0 {vdd - 1.117}
+vabn  vabn 0 1.489
+vabp  vabp 0 {vdd - 0.990}
 vfcn  vfcn 0 1.374
 vfcp  vfcp 0 {vdd - 1.080}
 

@@ -28,8 +28,8 @@ xmb5  vcn   vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.
 xmb6  vcn   vcn   vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * low-density feeds for the gate-bias stacks
-* Two stacked gate voltages leave about 0.25 V at 1.71 V and -40 C, so the
-* 10 uA feeding each stack comes from wide devices whose saturation
+* Two stacked gate voltages leave about 0.15 V at 1.71 V and -40 C, so the
+* current feeding each stack comes from wide devices whose saturation
 * voltage is near 0.06 V (nmos) and 0.1 V (pmos).
 xmb29 vbp_lo ibias  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb30 vbp_lo vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
@@ -37,17 +37,18 @@ xmb31 vbn_lo vbp    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=
 xmb32 vbn_lo vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * class-AB bias, nmos side
-* output device copy at 1/24 under a class-AB device copy, both at 10 uA
-xmb7  vabn  vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
-xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 7.5 uA, half the branch, through exact copies of xm15 and of one xm18
+* finger, so the quiescent current is 36 times the feed
+xmb7  vabn  vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * class-AB bias, pmos side
-* the class-AB copy's well on its source, as in xm16, keeps its body effect
-* out of the stack
-xmb10 vabp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmb11 vabp  vabp  xabp xabp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* the same for xm16 and xm17. The class-AB copy's well on its source, as in
+* xm16, keeps its body effect out of the stack.
+xmb10 vabp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
+xmb11 vabp  vabp  xabp xabp sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * floating source bias, nmos side
 * mirror device copy at 10 uA under a floating source device copy

@@ -8,11 +8,11 @@
 .subckt r2r_classab vdd vss dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp
 
 * top mirror, folds at the n pair drains
-* 42/1: short enough that its gate pole stays clear of the crossover with
-* the 160 um n pair on the fold, wide enough to stay saturated with the
-* 0.24 V that vcp leaves it at ff, 105 C
-xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
-xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=42 l=1 nf=6 ad=6.09 as=8.12 pd=43.74 ps=58.32
+* L = 1 um keeps its gate pole clear of the crossover with the 160 um n pair
+* on the fold. The width shares the headroom that vcp leaves at ff, 1.71 V,
+* 105 C between the mirror at 1.65 V and the left cascode at 0.15 V.
+xm5   dnb  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.4 l=1 nf=6 ad=6.438 as=8.584 pd=46.14 ps=61.52
+xm6   dna  tl  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.4 l=1 nf=6 ad=6.438 as=8.584 pd=46.14 ps=61.52
 
 * top cascodes
 * 160 um holds them near weak inversion, so their saturation voltage fits
@@ -40,17 +40,22 @@ xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.5 nf=2 ad=0.812 as=1
 xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
 
 * class-AB control
-* four times the first sizes at the same current: lower gate voltages
-* give the bias stacks room at 1.71 V. Pmos well on its source as above.
-xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* xm15 runs about 0.25 V over threshold, so its gate voltage rises by tens
+* of mV as it takes the branch and turns xm18 down with out near vdd. xm16
+* is wide and near weak inversion on purpose: it stays on there, so gn
+* still follows gp and xm18 adds its gm to the triode pmos. Pmos well on
+* its source as above.
+xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=1 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * output pair
-* 24 times the bias stack copies, about 250 uA quiescent. The pmos is at
-* L = 0.5 um so that its gate sits low enough for the right cascode to stay
-* saturated at ff, 105 C
-xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=72 l=0.5 nf=18 ad=10.44 as=11.6 pd=78.32 ps=88.9
-xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.35 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
+* 36 times the bias stack copies, about 310 uA quiescent at tt. The pmos is
+* wide for gain in triode with out at 1.65 V on 1.71 V, and at L = 0.6 um
+* its gate sits low enough for the right cascode at ff, 105 C. The nmos is
+* only as wide as the right bottom cascode allows: turned down with out at
+* 1.65 V, its gate must stay above that cascode's headroom.
+xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.6 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
+xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=57.6 l=0.35 nf=36 ad=8.352 as=8.816 pd=68.04 ps=71.82
 
 * cascoded miller capacitors, 1.3 pF each
 * sized with G0 near 300 uS for the same unity-gain frequency

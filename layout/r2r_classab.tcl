@@ -170,7 +170,7 @@ proc island {x1 y1 x2 y2} {
 set left      0.2
 set right     63.06
 set start     1.41
-set row1      71.52
+set row1      71.02
 set row2      63.22
 set row3      52.0
 set row4      43.2
@@ -216,10 +216,10 @@ foreach net $mirror {lappend mirror_strips $net vdd}
 set mirror_gates [lrepeat 12 tl]
 
 set strips_17 {}
-for {set k 0} {$k < 9} {incr k} {lappend strips_17 vdd out}
+for {set k 0} {$k < 18} {incr k} {lappend strips_17 vdd out}
 lappend strips_17 vdd
-group xm17 pfet_01v8_lvt 4 0.5 $start $row1 [list $strips_17 [lrepeat 18 gp]]
-group mirror pfet_01v8_lvt 7 1 17.02 $row1 [list \
+group xm17 pfet_01v8_lvt 4 0.6 $start $row1 [list $strips_17 [lrepeat 36 gp]]
+group mirror pfet_01v8_lvt 7.4 1 35.0 $row1 [list \
     {vdd vdd} vdd $mirror_strips $mirror_gates {vdd vdd} vdd]
 
 set unit_a {}
@@ -241,8 +241,8 @@ foreach unit {a b b a a b b a} {
 lappend cascode {vdd vdd} vdd
 group cascode pfet_01v8_lvt 5 0.5 $start $row2 $cascode
 
-tracks xm17 [list [list vdd $left 16.02 0.405] {out 0.9 16.02}]
-tracks mirror {{vdd 16.92 37.25} {dnb 16.92 37.25} {dna 16.92 37.25}}
+tracks xm17 [list [list vdd $left 33.84 0.405] {out 0.9 33.84}]
+tracks mirror {{vdd 34.9 55.23} {dnb 34.9 55.23} {dna 34.9 55.23}}
 tracks cascode [list [list vdd $left $right {0.405 62.855}] \
     {dnb 1.3 61.95} {dna 1.3 61.95} {tl 1.3 61.95} {gp 1.3 61.95}]
 gateline xm17 gp
@@ -251,15 +251,21 @@ set vcp_pin [gateline cascode vcp]
 
 # ---------------------------------------------------------------- floating source and class-AB control
 
-group xm15 nfet_01v8_lvt 4 0.5 12.0 $row3 {{gn gp gn} {vabn vabn}}
-group xm16 pfet_01v8_lvt 4 0.5 20.0 $row3 {{gp gn gp gn gp} {vabp vabp vabp vabp}}
-island 18.79 48.49 24.66 55.51
+set strips_16 {}
+for {set k 0} {$k < 8} {incr k} {lappend strips_16 gp gn}
+lappend strips_16 gp
+group xm15 nfet_01v8_lvt 0.8 1 1.5 $row3 {{gn gp} vabn}
+group xm16 pfet_01v8_lvt 4 0.5 20.0 $row3 [list $strips_16 [lrepeat 16 vabp]]
+island 18.79 48.49 34.14 55.51
 group xm13 nfet_01v8_lvt 2.8 0.5 38.0 $row3 {{bl tl bl} {vfcn vfcn}}
 group xm14 pfet_01v8_lvt 5.6 0.5 44.0 $row3 {{tl bl tl} {vfcp vfcp}}
 island 42.79 47.69 47.08 56.31
 
-tracks {xm15 xm16} {{gp 7.6 24.66 {18.995 24.455}} {gn 5.6 23.6}}
-tracks {xm13 xm14} {{tl 32.6 47.08 {42.995 46.875}} {bl 37.9 50.4}}
+tracks xm16 {{gp 7.6 34.14 {18.995 33.935}} {gn 5.6 33.1}}
+# xm15 is too narrow for xm16's tracks, so it has two of its own that
+# reach the gp and gn trunks from the left
+tracks xm15 {{gp 1.0 8.3} {gn 1.0 6.3}}
+tracks {xm13 xm14} {{tl 37.5 47.08 {42.995 46.875}} {bl 37.9 50.4}}
 set vabn_pin [gateline xm15 vabn]
 set vabp_pin [gateline xm16 vabp]
 set vfcn_pin [gateline xm13 vfcn]
@@ -279,15 +285,15 @@ tracks bottom_cascode [list {dpb 27.2 52.4} {bl 27.2 50.4} {dpa 27.2 55.16} {gn 
 set vcn_pin [gateline bottom_cascode vcn]
 
 set strips_18 {}
-for {set k 0} {$k < 6} {incr k} {lappend strips_18 vss out}
+for {set k 0} {$k < 18} {incr k} {lappend strips_18 vss out}
 lappend strips_18 vss
-group xm18 nfet_01v8_lvt 4 0.35 $start $row5 [list $strips_18 [lrepeat 12 gn]]
+group xm18 nfet_01v8_lvt 1.6 0.35 $start $row5 [list $strips_18 [lrepeat 36 gn]]
 group bottom_mirror nfet_01v8_lvt 3 2 46.04 $row5 {
     {vss vss} vss
     {dpb vss dpa vss dpb} {bl bl bl bl}
     {vss vss} vss
 }
-tracks xm18 [list [list vss $left 10.0 0.405] {out 0.9 10.0}]
+tracks xm18 [list [list vss $left 25.0 0.405] {out 0.9 25.0}]
 tracks bottom_mirror [list {dpb 45.94 61.95} [list vss 45.94 $right 62.855] {dpa 45.94 61.95}]
 gateline xm18 gn
 gateline bottom_mirror bl
@@ -297,9 +303,10 @@ gateline bottom_mirror bl
 trunk 1.8   1.6 {xm17,out xm18,out} 0
 trunk 6.0   0.6 {xm16,gn bottom_cascode,gn xm18,gn}
 trunk 8.0   0.6 {xm17,gp cascode,gp xm16,gp}
-trunk 20.0  0.6 {mirror,dnb cascode,dnb}
-trunk $top_x(dna) 0.6 {mirror,dna cascode,dna} 31.05
-trunk 33.0  0.6 {mirror,tl cascode,tl xm14,tl}
+trunk 37.0  0.6 {mirror,dnb cascode,dnb}
+trunk 39.0  0.6 {mirror,dna cascode,dna}
+trunk $top_x(dna) 0.6 {cascode,dna} 31.05
+trunk 41.0  0.6 {mirror,tl cascode,tl xm14,tl}
 trunk 50.0  0.6 {xm14,bl bottom_cascode,bl bottom_mirror,bl}
 trunk 52.0  0.6 {bottom_cascode,dpb bottom_mirror,dpb}
 trunk $top_x(dpa) 0.6 {bottom_cascode,dpa bottom_mirror,dpa} 31.05
@@ -308,7 +315,8 @@ trunk $top_x(dpa) 0.6 {bottom_cascode,dpa bottom_mirror,dpa} 31.05
 set ::landing(vdd_rail) {76.47 78.3}
 set ::landing(vss_rail) {31.1 32.91}
 trunk 12.0  1.5 {xm17,vdd vdd_rail}
-trunk 30.0  1.5 {mirror,vdd vdd_rail}
+trunk 24.0  1.5 {xm17,vdd vdd_rail}
+trunk 53.0  1.5 {mirror,vdd vdd_rail}
 trunk 4.5   1.5 {xm18,vss vss_rail}
 trunk 58.0  1.5 {bottom_mirror,vss vss_rail}
 
@@ -317,7 +325,7 @@ trunk 58.0  1.5 {bottom_mirror,vss vss_rail}
 port_label vdd  m3 5.0 77.4
 port_label vss  m2 10.0 32.0
 port_label dna  m3 $top_x(dna) 58.2
-port_label dnb  m3 20.0 66.9
+port_label dnb  m3 37.0 66.9
 port_label dpa  m3 $top_x(dpa) 39.6
 port_label dpb  m3 52.0 39.6
 port_label out  m3 30.0 1.0
@@ -328,7 +336,7 @@ port_label vabp m2 {*}$vabp_pin
 port_label vfcn m2 {*}$vfcn_pin
 port_label vfcp m2 {*}$vfcp_pin
 
-port_label tl   m3 33.0 58.2 0
+port_label tl   m3 41.0 58.2 0
 port_label gp   m3 8.0 58.2 0
 port_label gn   m3 6.0 47.0 0
 port_label bl   m3 50.0 47.0 0
