@@ -61,20 +61,21 @@ xmb26 vfcp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 
 xmb27 vfcp  vfcp  xfcp xfcp sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xmb28 xfcp  xfcp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=15 l=1 nf=3 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* comparator common mode, vdd / 2
+* comparator common mode and p tail switch level, vdd / 2
 xrb13 vdd   vt2   vss sky130_fd_pr__res_high_po w=0.35 l=108
 xrb14 vt2   vss   vss sky130_fd_pr__res_high_po w=0.35 l=108
 
 * replica centre clamps
-* diodes five times the clamp devices at 5 uA, 0.2 V above vss and 0.22 V
-* below vdd, so a clamp conducts 1 uA at its level and little 50 mV inside
-* it. The upper one keeps the chain source saturated at 1.71 V.
+* Each clamp reaches its diode's current density at its level: about
+* 0.4 uA at 5 uA through xrb16 above vss, and about 5 uA at vdd less 5 uA
+* through xrb18. The upper diode's well rides on its source, as xq4's
+* rides on vc.
 xmb15 vcl_lo vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb16 vcl_lo vcl_lo xlo vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xrb16 xlo   vss   vss sky130_fd_pr__res_high_po w=0.35 l=43
+xrb16 xlo   vss   vss sky130_fd_pr__res_high_po w=0.35 l=10
 xmb17 vcl_hi ibias   vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmb18 vcl_hi vcl_hi xhi vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=52
+xmb18 vcl_hi vcl_hi xhi xhi sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xrb18 vdd   xhi   vss sky130_fd_pr__res_high_po w=0.35 l=68
 
 * dV chain references, 2 uA at low density
 * The chain's sources and sinks copy these deep in weak inversion, so they

@@ -20,13 +20,17 @@ xr1   va    vc    vss sky130_fd_pr__res_high_po w=1.41 l=37
 xr2   vc    vb    vss sky130_fd_pr__res_high_po w=1.41 l=37
 xq2   vb    vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
-* centre clamps at 0.2 V and vdd - 0.22 V
-* The clamps keep the chain source and sink saturated. xrc lets them hold
-* vc without loading out through the sense switch; it also shifts vc by
-* the source-sink difference, so it is no larger than the clamps need.
+* centre clamps near vss + 0.05 V and vdd - 0.3 V
+* The upper clamp keeps the chain source saturated at 1.65 V on 1.71 V. It
+* acts only where the p pairs are switched off, so the replica centre may
+* part from the main common mode there. The lower one sits below the
+* range, since the n pairs fade in with their tails in triode and any
+* centre shift there moves gm. xrc also shifts vc by the source-sink
+* difference, so it is no larger than the upper clamp needs. xq4's well
+* rides on vc, which leaves its bias diode's feed room at -40 C.
 xrc   vsense vc   vss sky130_fd_pr__res_high_po w=1.41 l=43
-xq3   vdd   vcl_lo vc    vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4   vss   vcl_hi vc    vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xq3   vdd   vcl_lo vc    vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xq4   vss   vcl_hi vc    vc  sky130_fd_pr__pfet_01v8 w=10 l=1 nf=4 ad=1.45 as=2.175 pd=11.16 ps=16.74
 
 * comparator chain, 4 dV about vt2
 * the same 8.75 kOhm unit and the same 2 uA as the replica chain
@@ -84,21 +88,37 @@ xq20b  rbl   vfcp  rtl rtl sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=2 ad=1.62
 xcint vint  vdd   sky130_fd_pr__cap_mim_m3_1 w=59 l=59
 
 * V-to-I with clamp and floor
-* xq21 limits the control current to about 56 uA, twice the 29 uA that a
-* lone pair takes at a rail, and xq23 adds a 1.1 uA floor (0.1x mid-rail),
-* so the integrator can never park the tails off. xq22's well rides on its
-* source: with the body effect its gate, the integrator output, fell low
-* enough at -40 C to push the right replica cascode to the edge of triode.
+* xq21 limits the control current to about 56 uA, and xq23 adds a 1.1 uA
+* floor (0.1x mid-rail), so the integrator can never park the tails off.
+* xq22's well rides on its source, and it is 12 um wide: the integrator
+* output, its gate, sets the right replica cascode's drain, which a lone p
+* pair at 0.15 V pulled to 21 mV of its saturation at ss, 105 C.
 xq21  xs    vbp   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.8 l=2 nf=4 ad=6.496 as=9.744 pd=46.36 ps=69.54
 xr21  xs    xv    vss sky130_fd_pr__res_high_po w=1.41 l=21
-xq22  vctl_n vgate xv xv  sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xq22  vctl_n vgate xv xv  sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 xq23  vctl_n vbp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.88 l=2 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 
 * tail control mirrors, 1:1 copies of the tail devices
 * The pmos tails are twice as wide as the nmos ones: the p pair at L = 2 um
 * left them 0.14 V mid-rail at 1.71 V and -40 C.
 xq24  vctl_n vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
-xq25  vctl_p vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xq25  split  vctl_n vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=4 nf=8 ad=9.28 as=10.44 pd=68.64 ps=77.22
 xq26  vctl_p vctl_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=4 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+
+* p tail switch at vdd / 2
+* xq25's copy goes to the pmos mirror while vsense is below vt2 and to vdd
+* above it, so every p pair, main and replica, is off above about 1 V and
+* only n pairs conduct wherever the clamped replica centre parts from the
+* main common mode. The pair runs in weak inversion, so the hand-over takes
+* about 0.25 V; at ss, 1.71 V, -40 C it ends before the p tails leave
+* saturation and starts where the n tails are already saturated.
+xq27  vctl_p vt2   split vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+xq28  vdd    vsense split vss sky130_fd_pr__nfet_01v8_lvt w=28 l=0.35 nf=8 ad=4.06 as=5.075 pd=30.32 ps=37.9
+
+* p mirror keeper
+* 1/64 of the control current keeps the pmos mirror biased while the
+* switch is off, so vctl_p cannot drift to vdd. It leaves the p pairs
+* about 1.5 % of the n tail current.
+xq29  vctl_p vctl_n vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends r2r_gmloop
