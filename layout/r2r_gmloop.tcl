@@ -195,15 +195,20 @@ fet tail_p       pfet_01v8_lvt 72.28  0    8    4   16 viagl 100 viagr 100
 fet limiter      pfet_01v8_lvt 144.56 0    11.2 2   4  viagl 100 viagr 100
 res degen                      155.8  0    21   1      viagl 100
 fet floor        pfet_01v8_lvt 161.0  5.0  0.88 2   1  viagr 100
-fet vtoi         pfet_01v8_lvt 184.0  3.0  8    1   1  viagr 100
+fet vtoi         pfet_01v8_lvt 182.8  3.3  6    1   2  viagr 100
+
+# p tail switch: xq27 and xq28 side by side on one source bar, xq29 above
+fet sw_ref       nfet_01v8_lvt 166.0  3.6  3.5  0.35 8 viagl 100 viagr 100
+fet sw_sense     nfet_01v8_lvt 173.3  3.6  3.5  0.35 8 viagl 100
+fet keeper       nfet_01v8_lvt 175.8  9.75 1    4   1
 
 # dV chains: xq2 and xq6, xq1 and xq5, the twelve-unit array, xrc, clamps
 fet chain_sink   nfet_01v8     0      13.0 8    8   8  viagl 100 viagr 100
 fet chain_source pfet_01v8_lvt 0      25.6 16   8   8  viagl 100 viagr 100
 res chain                      69.5   13.0 37   12     viagl 100 viagr 100
 res centre                     114.0  14.2 43   1      viagr 100
-fet clamp_lo     nfet_01v8     164.5  14.2 1    1   1  viagb 100
-fet clamp_hi     pfet_01v8     176.0  13.7 2    1   1  viagb 100
+fet clamp_lo     nfet_01v8     164.5  14.2 0.42 1   1  viagb 100
+fet clamp_hi     pfet_01v8     169.0  13.75 2.5 1   4  viagl 100 viagr 100
 res rref                       113.25 19.0 68   4      viagl 100 viagr 100
 
 # T2 as ABBA (A xq7, B xq8) and its sinks beside it (A xq9, B xq10)
@@ -241,7 +246,11 @@ place cint sky130_fd_pr__cap_mim_m3_1 0 45.0 0 w 29.5 l 29.5 nx 2 ny 2
 set y_vss    2.65
 set y_vdd    3.895
 set y_vbp    7.345
+set y_split  5.6
 set y_vctlp  7.45
+set y_vctlp2 10.5
+set y_vt2    13.3
+set y_vsense [yc centre]
 set y_vctln  9.0
 set y_vc     12.0
 set y_vb     17.0
@@ -255,8 +264,12 @@ set y_rtl    45.6
 bus $y_vss    3.0      179.5
 bus $y_vdd    5.0      176.6
 bus $y_vbp    153.41   163.5
-bus $y_vctlp  55.0     137.0
-bus $y_vctln  64.0     184.835
+bus $y_split  55.0     169.7
+bus $y_vctlp  60.0     137.0
+bus $y_vctlp2 137.0    181.0
+bus $y_vctln  64.0     185.2
+bus $y_vt2    68.8     168.4
+bus $y_vsense [rx centre -1] 174.6
 bus $y_vc     72.1125  178.125
 bus $y_vb     58.0     110.9075
 bus $y_t2m    40.0     132.165
@@ -278,7 +291,7 @@ vrun m3 3.0 $y_vss [yrel chain_sink -2.4]
 spine 64.0 [yrel tail_n 0] 2 $y_vctln
 gatetap tail_n 64.0 3
 vrun m3 64.0 $y_vctln [gy tail_n]
-viastack 55.0 $y_vctlp 2 4
+spine 55.0 $y_vctlp 2 $y_split
 
 m2bar [yrel tail_p -1.2] [concat [strips tail_p $evens16] [ring tail_p -2] [ring tail_p 2]]
 m2bar [yrel tail_p 1.2]  [strips tail_p {1 3 5 7 9 11 13 15}]
@@ -286,7 +299,8 @@ gatebar tail_p tail_p
 viastack 75.0 $y_vdd 2 4
 spine 137.0 [yrel tail_p 1.2] 2 $y_vctlp
 gatetap tail_p 137.0 3
-vrun m3 137.0 $y_vctlp [gy tail_p]
+vrun m3 137.0 $y_vctlp $y_vctlp2
+cut 3 137.0 $y_vctlp2
 
 # ---------------------------------------------------------------- V-to-I
 
@@ -300,10 +314,12 @@ gatespine limiter 153.41 $y_vbp
 vrun m2 [rx degen -1] [yc degen] [yrel limiter 1.5] 0.19
 cut 1 [rx degen -1] [yc degen]
 cut 1 [rx degen 1] [yc degen]
-hrun m2 [yc degen] [rx degen 1] 183.5
-vrun m2 183.5 [yc degen] [yrel vtoi 0] 0.19
-m2bar [yrel vtoi 0] [list [sx vtoi 1] [ring vtoi 2]] 183.5
-spine [sx vtoi 0] 5.0 1 $y_vctln
+hrun m2 [yc degen] [rx degen 1] 183.0
+vrun m2 183.0 [yc degen] [yrel vtoi -1.2] 0.19
+m2bar [yrel vtoi -1.2] [list [sx vtoi 0] [sx vtoi 2] [ring vtoi 2]] 183.0
+m2bar [yrel vtoi 1.2]  [list [sx vtoi 1]]
+gatebar vtoi vtoi
+spine [sx vtoi 1] [yrel vtoi 1.2] 2 $y_vctln
 viastack 170.0 [ring degen 1] 1 4
 
 m2bar [yrel floor 0] [list [sx floor 1] [ring floor 2]]
@@ -363,15 +379,52 @@ spine 100.0 [ring chain -1] 1 $y_vss
 spine [rx centre 1] [yc centre] 1 $y_vc
 spine [sx clamp_lo 0] [yc clamp_lo] 1 $y_vdd
 spine [sx clamp_lo 1] [yc clamp_lo] 1 $y_vc
-cut 1 167.0 [ring clamp_lo -1]
-hrun m2 [ring clamp_lo -1] 167.0 170.0
-cut 2 170.0 [ring clamp_lo -1]
-vrun m3 170.0 [ring degen 1] [ring clamp_lo -1]
-cut 1 [sx clamp_hi 0] 16.4
-hrun m2 16.4 [sx clamp_hi 0] 179.5
-spine 179.5 16.4 2 $y_vss
-spine [sx clamp_hi 1] 15.2 1 $y_vc
-spine 176.6 [ring clamp_hi -1] 1 $y_vdd
+
+# xq3's ring to the switch rings
+rect m1 166.1 8.0 166.43 [expr {[ring clamp_lo -1] + 0.08}]
+
+# xq4: source and well on vc, gate row below
+m2bar [yrel clamp_hi 0.6]  [concat [strips clamp_hi {0 2 4}] [ring clamp_hi -2] [ring clamp_hi 2]]
+m2bar [yrel clamp_hi -0.6] [strips clamp_hi {1 3}] 179.5
+gatebar clamp_hi clamp_hi -1
+spine [sx clamp_hi 2] [yrel clamp_hi 0.6] 2 $y_vc
+spine 179.5 [yrel clamp_hi -0.6] 2 $y_vss
+
+# ---------------------------------------------------------------- p tail switch
+# split runs from xq25's drains at the left edge on its own m4 line; vt2 is
+# taken from the chain's junction of units 5 and 6.
+
+m2bar $y_split [concat [strips sw_ref $evens8] [strips sw_sense $evens8]]
+m2bar [yrel sw_ref 0.8]   [strips sw_ref $odds8]
+m2bar [yrel sw_sense 0.8] [strips sw_sense $odds8]
+
+# Both gate rows are barred: at l = 0.35 the generator puts metal on the
+# contacts at each end, which alone would be under the minimum area.
+foreach side {1 -1} {
+    gatebar sw_ref sw_ref $side
+    gatebar sw_sense sw_sense $side
+}
+viastack 169.7 $y_split 2 4
+spine 171.0 [yrel sw_ref 0.8] 2 $y_vctlp2
+spine 175.4 [yrel sw_sense 0.8] 2 $y_vdd
+gatespine sw_ref 168.4 $y_vt2
+gatespine sw_sense 174.6 $y_vsense
+spine [ring sw_ref -2] 5.0 1 $y_vss
+rect m1 [ring sw_ref 2] 4.9 [ring sw_sense -2] 5.1
+
+# vt2 and vsense taps
+cut 1 [expr {$west - 0.7}] 24.4
+hrun m2 24.4 68.8 [expr {$west - 0.7}]
+spine 68.8 24.4 2 $y_vt2
+viastack [rx centre -1] $y_vsense 1 4
+
+# keeper xq29
+m2bar [yc keeper] [list [sx keeper 0]]
+m2bar [yc keeper] [list [sx keeper 1]]
+gatebar keeper keeper
+spine [sx keeper 0] [yc keeper] 2 $y_vss
+spine [sx keeper 1] [yc keeper] 2 $y_vctlp2
+gatespine keeper 178.3 $y_vctln
 
 # R_ref: dummy, xrrefa, xrrefb, dummy
 rdummy rref 0 [ring rref 1]
@@ -564,7 +617,7 @@ pin ibias  m1 152.0 [gy sink_0]
 pin vbp    m4 158.0 $y_vbp
 pin vt2    m1 $west [expr {([ry chain 5] + [ry chain 6]) / 2.0}]
 pin vcl_lo m1 [xc clamp_lo] [gy clamp_lo]
-pin vcl_hi m1 [xc clamp_hi] [gy clamp_hi]
+pin vcl_hi m1 [xc clamp_hi] [gy clamp_hi -1]
 pin vbp_dv m1 [xc chain_source] [gy chain_source]
 pin vbn_dv m1 [xc chain_sink] [gy chain_sink]
 pin vint   m4 80.0 $y_vint
