@@ -57,7 +57,8 @@ set devices = ( $devices xgm.xq7a.$nl xgm.xq7b.$nl xgm.xq8a.$nl xgm.xq8b.$nl )
 set devices = ( $devices xgm.xq9a.$ns xgm.xq9b.$ns xgm.xq10a.$ns xgm.xq10b.$ns )
 set devices = ( $devices xgm.xq11.$pl xgm.xq12.$pl xgm.xq13.$pl xgm.xq14.$pl xgm.xq15.$nl xgm.xq16.$nl )
 set devices = ( $devices xgm.xq17.$nl xgm.xq18.$nl xgm.xq19a.$nl xgm.xq19b.$nl xgm.xq20a.$pl xgm.xq20b.$pl )
-set devices = ( $devices xgm.xq21.$pl xgm.xq22.$pl xgm.xq23.$pl xgm.xq24.$nl xgm.xq25.$nl xgm.xq26.$pl )
+set devices = ( $devices xgm.xq21.$pl xgm.xq22a.$pl xgm.xq22b.$pl xgm.xq23.$pl xgm.xq24.$nl xgm.xq25.$nl xgm.xq26.$pl )
+set devices = ( $devices xgm.xq27.$nl xgm.xq28.$nl xgm.xq29.$nl xgm.xq30.$ns xgm.xq31.$pl )
 
 * bias references
 set devices = ( $devices xbias.xmb0.$ns xbias.xmb1.$ns xbias.xmb2.$pl xbias.xmb3.$ns xbias.xmb4.$pl )
@@ -77,6 +78,9 @@ foreach device $devices
   let midrail[k] = abs(@m.xdut.{$device}[id])
   let k = k + 1
 end
+let iq_p = abs(@m.xdut.xclass.xm17.{$pl}[id])
+let iq_n = abs(@m.xdut.xclass.xm18.{$nl}[id])
+let supply_mid = abs(i(vdd))
 set midplot = $curplot
 
 * margins at the level
@@ -111,6 +115,16 @@ foreach device $devices
   end
   let k = k + 1
 end
+
+* output stage against its mid-rail current
+let out_p = abs(@m.xdut.xclass.xm17.{$pl}[id])
+let out_n = abs(@m.xdut.xclass.xm18.{$nl}[id])
+let quiescent = {$midplot}.iq_p
+let supply = {$midplot}.supply_mid
+let share_p = 100 * out_p / quiescent
+let share_n = 100 * out_n / {$midplot}.iq_n
+echo "output stage: quiescent at 0.9 V $&quiescent A, supply $&supply A"
+echo "output stage: at the level xm17 $&out_p A ($&share_p %), xm18 $&out_n A ($&share_n %)"
 
 * a short device list would pass on what it leaves out
 if k > 199
