@@ -58,7 +58,7 @@ set devices = ( $devices xgm.xq9a.$ns xgm.xq9b.$ns xgm.xq10a.$ns xgm.xq10b.$ns )
 set devices = ( $devices xgm.xq11.$pl xgm.xq12.$pl xgm.xq13.$pl xgm.xq14.$pl xgm.xq15.$nl xgm.xq16.$nl )
 set devices = ( $devices xgm.xq17.$nl xgm.xq18.$nl xgm.xq19a.$nl xgm.xq19b.$nl xgm.xq20a.$pl xgm.xq20b.$pl )
 set devices = ( $devices xgm.xq21.$pl xgm.xq22a.$pl xgm.xq22b.$pl xgm.xq23.$pl xgm.xq24.$nl xgm.xq25.$nl xgm.xq26.$pl )
-set devices = ( $devices xgm.xq27.$nl xgm.xq28.$nl xgm.xq29.$nl xgm.xq30.$ns xgm.xq31.$pl )
+set devices = ( $devices xgm.xq27.$nl xgm.xq28.$nl xgm.xq29.$nl xgm.xq30.$ns xgm.xq31.$pl xgm.xq32.$ns xgm.xq33.$pl )
 
 * bias references
 set devices = ( $devices xbias.xmb0.$ns xbias.xmb1.$ns xbias.xmb2.$pl xbias.xmb3.$ns xbias.xmb4.$pl )
