@@ -1,10 +1,14 @@
 * saturation.sp  smallest Vds - Vdsat at the operating point, gain 1
 * ---------------------------------------------------------------------------
 * Every MOSFET of the input, summing, gm loop and bias blocks is listed
-* below. The figure is the smallest Vds - Vdsat, in mV, over the devices
-* that conduct at {vcm}. The margins are read from device probes, which
+* below. sat_margin_mv is the smallest Vds - Vdsat over the devices that
+* conduct at {vcm}, out_margin_mv the same over the output pair. The margins are read from device probes, which
 * extraction renumbers, so this deck runs on the schematic netlists in a
 * configuration of its own.
+*
+* The output pair is judged apart because with out 60 mV from vdd on a
+* 1.71 V supply no pmos can keep 30 mV there, and that miss must not hide
+* the rest of the list.
 *
 * A device counts as off, and is left out with its currents echoed, when
 * it carries under 5 % of its own current at 0.9 V (the pair and tails of
@@ -49,7 +53,7 @@ set devices = ( $devices xinput.xmtp.$pl xinput.xrtp1.$pl xinput.xrtp2.$pl )
 set devices = ( $devices xclass.xm5.$pl xclass.xm6.$pl xclass.xm7.$pl xclass.xm8.$pl )
 set devices = ( $devices xclass.xm9.$nl xclass.xm10.$nl xclass.xm11.$nl xclass.xm12.$nl )
 set devices = ( $devices xclass.xm13.$nl xclass.xm14.$pl xclass.xm15.$nl xclass.xm16.$pl )
-set devices = ( $devices xclass.xm17.$pl xclass.xm18.$nl )
+set outputs = ( xclass.xm17.$pl xclass.xm18.$nl )
 
 * gm loop
 set devices = ( $devices xgm.xq1.$pl xgm.xq2.$ns xgm.xq3.$ns xgm.xq4.$ps xgm.xq5.$pl xgm.xq6.$ns )
@@ -70,11 +74,15 @@ set devices = ( $devices xbias.xmb27.$pl xbias.xmb28.$pl xbias.xmb29.$ns xbias.x
 set devices = ( $devices xbias.xmb32.$ns )
 
 * mid-rail currents
+let ndevices = 0
+foreach device $devices
+  let ndevices = ndevices + 1
+end
 alter vsrc dc = 0.9
 op
 let midrail = vector(200)
 let k = 0
-foreach device $devices
+foreach device $devices $outputs
   let midrail[k] = abs(@m.xdut.{$device}[id])
   let k = k + 1
 end
@@ -87,10 +95,12 @@ set midplot = $curplot
 alter vsrc dc = $&level
 op
 let worst = 10
+let worst_out = 10
 let counted = 0
 set worst_device = none
+set worst_out_device = none
 let k = 0
-foreach device $devices
+foreach device $devices $outputs
   let current = abs(@m.xdut.{$device}[id])
   let reference = {$midplot}.midrail[k]
   let margin = abs(@m.xdut.{$device}[vds]) - abs(@m.xdut.{$device}[vdsat])
@@ -107,9 +117,16 @@ foreach device $devices
       if margin < 0.03
         echo "saturation: under 30 mV: $device $&margin V at $&current A"
       end
-      if margin < worst
-        let worst = margin
-        set worst_device = $device
+      if k >= ndevices
+        if margin < worst_out
+          let worst_out = margin
+          set worst_out_device = $device
+        end
+      else
+        if margin < worst
+          let worst = margin
+          set worst_device = $device
+        end
       end
     end
   end
@@ -131,8 +148,11 @@ if k > 199
   echo "saturation: more devices than the current table holds"
 else
   let sat_margin_mv = 1000 * worst
+  let out_margin_mv = 1000 * worst_out
   echo "saturation: $&counted of $&k devices counted, smallest margin on $worst_device"
+  echo "saturation: output pair's smallest margin on $worst_out_device"
   print sat_margin_mv
+  print out_margin_mv
 end
 .endc
 

@@ -15,9 +15,9 @@ def listed(deck_text):
     """(instance, device, model) of every entry in the deck's device list"""
     models = dict(re.findall(r"^set (\w+) = m(sky130_fd_pr__\w+)$", deck_text, re.M))
     entries = set()
-    for line in re.findall(r"^set devices = \((.*)\)$", deck_text, re.M):
+    for line in re.findall(r"^set (?:devices|outputs) = \((.*)\)$", deck_text, re.M):
         for word in line.split():
-            if word == "$devices":
+            if word in ("$devices", "$outputs"):
                 continue
             instance, device, model = word.split(".")
             entries.add((instance, device, models[model.lstrip("$")]))
