@@ -32,6 +32,14 @@ cload out 0 10p
 * bench's figure.
 cfreeze vint 0 1
 
+* p tail switch held at AC ground
+* Near vsense = vt2 the p tail switch closes a second such loop, out -
+* vsense - switch - p tails - out, whose gain with vinn open reaches about
+* 12 at tt and 0.9 V. The opened system then has a right-half-plane pole
+* near 3 kHz and the loop gain starts at -180 deg. cfreezep holds the p
+* tail control still at AC, as cfreeze does the integrator.
+cfreezep xdut.vctl_p vdd 1
+
 * injection at the break
 vinj  vinn vfb dc 0 ac {acv}
 iinj  0 vfb dc 0 ac {aci}
