@@ -362,3 +362,43 @@ With the model bench (about 9 minutes a corner) and the function bench on the ro
 =====================
 
 Three faults of the model bench were found in its own runs at tt with the core blocks extracted. The first gain model took the open-loop gain of gains 2 and 4 from the gain-1 loop at the same output level and gave -0.10 % at gain 4 against -0.040 % on the transistors, because with the input near 0.2 V only the p pair conducts and the open-loop gain differs; each gain now has its own loop-gain run at its own input level (-0.053 % at gain 4). Figures named with their level in volts (``settle_err_pct_0.15``) were not taken by signoff, whose figure names end at a dot; the levels are now given in millivolts. The long records stopped at their first block run, because the header and netlist were passed as relative paths and each run works in a folder of its own; the bench now resolves them.
+
+38. The fourth corner
+=====================
+
+The specification's locked limits add the corner ff_hot_1v71 (ff, 1.71 V, 105 C, high resistors and capacitors), which lies inside its ranges but outside the three corners of the first release. Every configuration in signoff/ now runs there. The design review of the first release found the unity-gain frequency at 4.84 MHz at 1.65 V, the supply rejection at 32.1 dB at 10 kHz and the gm variation over 10 % in two of four mismatch samples at that point. Notes 39 to 42 give the changes that it took.
+
+39. P tail switch and replica clamps
+====================================
+
+At ff, 1.71 V, 105 C the upper centre clamp could not hold the replica centre below the chain source's headroom, so the source xq1 fell into triode with vsense at 1.65 V. A clamp that holds vc away from vsense is only harmless where the replica's centre no longer matters, that is where only one pair type conducts. A differential pair on the copy xq25 of the tail current now hands the p tail control current to vdd once vsense passes vt2 (vdd / 2), so the main and replica p pairs are off together above about 1 V at every corner. A keeper (xq29, 1/64 of the control current) keeps the pmos mirror biased while the switch is off. The upper clamp then sits near vdd - 0.3 V on a wider follower whose well rides on vc, and the lower one moves below the range, where the n pairs fade in with their tails in triode and any centre shift would move gm. ``signoff sim`` of the gm sweep with 30 mismatch samples at the four corners, on the schematic at commit 312123b, gives a worst sample of 6.69 % at tt, 6.66 % at ss_cold, 8.99 % at ff_hot and 5.46 % at ff_hot_1v71.
+
+40. V-to-I in triode
+====================
+
+The saturation bench of note 43, once it listed the gm loop's V-to-I devices, found the limiter of the first V-to-I, a pmos in series with the control current, in triode at every corner where it did not limit. A steering pair with a fixed tail (xq21, about 45 uA, twice what a lone pair takes at a rail) replaced it. xq22a steers its share into the tail mirror through the degeneration xr21, and xq22b takes the rest to vss with its gate on a reference, xq33 on xr22, that keeps the tail node 0.2 V below vdd. The reference sets where vint sits. With xq22b's gate first on vt2, vint sat near 0.7 V, the replica's right cascodes shifted the gm loop's balance, and the gm variation at ff_hot rose from 4.73 to 8.29 %. With the reference at vdd less 0.2 V, vint sits as high as ss, 1.71 V, -40 C allows, and the same run gives 4.95 %. These figures are from ``signoff sim`` of the gm sweep at ff_hot on the schematic; the present circuit's nominal figures at commit 312123b are 2.55 % (tt), 2.81 % (ss_cold), 4.95 % (ff_hot) and 3.03 % (ff_hot_1v71).
+
+41. Open-loop bench with the p tail switch
+==========================================
+
+With the p tail switch of note 39, the gain-1 open-loop bench gave no figure at 0.9 V at tt, ss_cold and ff_hot_1v71 because its loop gain started at -180 deg. At 0.9 V on 1.8 V and 1.71 V, vsense sits within 50 mV of vt2, where the switch has its full gain, and with vinn opened the path from out through vsense, the switch and the p tails back to out is a positive loop of gain about 12 at tt. The opened system then has a right-half-plane pole near 3 kHz. The closed loop stays stable (one counter-clockwise encirclement for the one open-loop pole), and the full return ratio at tt crosses at 16.5 MHz with 68.7 deg. The bench now holds the p tail control at AC ground with a large capacitor, as it already held the integrator output, and gives 16.6 MHz with 68.5 deg there. These figures are from ``signoff sim`` of the open-loop bench at tt and 0.9 V on the schematic and from a copy of its deck without the new capacitor.
+
+42. Foot switches at gain 1
+===========================
+
+At gain 1 both gain strings hang from out and do nothing. A foot switch at the bottom of each (driven by sel1 or sel2, about 5 Ohm at ss, 1.71 V, -40 C for the feedback string) opens them there. In copies of the power bench at tt on the schematic, with the feet held closed, the supply power rises from 1.309 to 1.329 mW with out at 0.9 V and from 1.140 to 1.186 mW at 1.65 V. The class-AB stage sources the string current with its pmos and gives it back at its nmos, so only about a fifth of the string current reaches the supply, and the saving is smaller than the 0.18 mW that the string current alone would suggest.
+
+43. Saturation without blind spots
+==================================
+
+The saturation bench of the first release left out the output and class-AB devices at 0.15 and 1.65 V and the p pair and its tails at 1.65 V, which is exactly where notes 39 and 44 sit. It now lists every analog MOSFET of the input, summing, gm loop and bias blocks and leaves out only a device that carries under 5 % of its own current at 0.9 V, or under 0.1 uA, and echoes each one with its currents. The output pair is judged in a row of its own, output_saturation_margin, because with out 60 mV below vdd on a 1.71 V supply no pmos can stay 30 mV out of triode and that miss must not hide the rest of the list. The bench also prints the output pair's currents at each level against their mid-rail current. Its configuration runs at the four corners and at the four other crossings of ``make crossings``.
+
+44. A model bin with a negative Pclm
+====================================
+
+nfet_01v8_lvt devices of 3 to 3.5 um a finger fall into a model bin whose Pclm is negative. ngspice stops on it in BSIM4's parameter check unless ``ng_nomodcheck`` is set, which the sign-off's own start-up file sets, so the runs went on. Widths of 2.5 and 4 um a finger are outside that bin. A plain ngspice run of a bench deck showed it.
+
+45. Python on a fresh machine
+=============================
+
+Current Debian refuses ``pip install`` outside a virtual environment (PEP 668), so ``make sim`` and ``make test`` stopped at their first install. The make targets now create a virtual environment in build/venv from the system Python, install NumPy and pytest into it, and put its bin folder first on PATH for every recipe, so that the post scripts which signoff starts run in it too.
