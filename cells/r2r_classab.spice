@@ -23,8 +23,8 @@ xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=
 * bottom mirror, folds at the p pair drains
 * 6/2 runs it in strong inversion: its thermal noise was half the input
 * noise at 16/2. vcn sets the fold at 0.3 V to give it the headroom.
-xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
 
 * bottom cascodes
 xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -36,7 +36,7 @@ xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=1.45 as=2.
 * move. Both devices sit near weak inversion, so that 0.2 V across them
 * is enough at ss, 1.71 V, -40 C. The pmos well rides on its source,
 * as in its bias copy, to keep the body effect out of that stack.
-xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=5.6 l=0.5 nf=2 ad=0.812 as=1.624 pd=6.18 ps=12.36
+xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=0.5 nf=1 ad=0.812 as=1.624 pd=6.18 ps=12.36
 xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
 
 * class-AB control
