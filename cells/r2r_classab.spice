@@ -23,12 +23,12 @@ xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=
 * bottom mirror, folds at the p pair drains
 * 6/2 runs it in strong inversion: its thermal noise was half the input
 * noise at 16/2. vcn sets the fold at 0.3 V to give it the headroom.
-xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
-xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16
+xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
+xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 
 * bottom cascodes
-xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * floating current source
 * 14 uA in the left branch. Its gate biases stack a mirror copy under a
@@ -36,8 +36,8 @@ xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.45 as=2.
 * move. Both devices sit near weak inversion, so that 0.2 V across them
 * is enough at ss, 1.71 V, -40 C. The pmos well rides on its source,
 * as in its bias copy, to keep the body effect out of that stack.
-xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.5 nf=1 ad=0.812 as=1.624 pd=6.18 ps=12.36
-xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=1.624 as=3.248 pd=11.78 ps=23.56
+xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
+xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
 
 * class-AB control
 * xm15 runs about 0.25 V over threshold, so its gate voltage rises by tens
@@ -45,8 +45,8 @@ xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=1.624 as=3.
 * is wide and near weak inversion on purpose: it stays on there, so gn
 * still follows gp and xm18 adds its gm to the triode pmos. Pmos well on
 * its source as above.
-xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.5 nf=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
-xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
 
 * output pair
 * 36 times the bias stack copies, about 310 uA quiescent at tt. The pmos is
