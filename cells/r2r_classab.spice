@@ -37,7 +37,7 @@ xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.
 * is enough at ss, 1.71 V, -40 C. The pmos well rides on its source,
 * as in its bias copy, to keep the body effect out of that stack.
 xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.5 nf=1 ad=1.218 as=1.218 pd=8.98 ps=8.98
-xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=14 l=0.5 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 * class-AB control
 * xm15 runs about 0.25 V over threshold, so its gate voltage rises by tens
