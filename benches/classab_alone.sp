@@ -12,16 +12,16 @@ vdd   vdd 0 {vdd}
 * bias lines at their typical levels
 vcp   vcp  0 {vdd - 0.626}
 vcn   vcn  0 0.944
-vabn  vabn 0 1.489
-vabp  vabp 0 {vdd - 0.990}
+vabn  vabn 0 1.405
+vabp  vabp 0 {vdd - 0.963}
 vfcn  vfcn 0 1.374
 vfcp  vfcp 0 {vdd - 1.080}
 
 * fold nodes and output
 vdna  dna 0 {vdd - 0.27}
 vdnb  dnb 0 {vdd - 0.27}
-vdpa  dpa 0 0.36
-vdpb  dpb 0 0.36
+vdpa  dpa 0 0.31
+vdpb  dpb 0 0.31
 vout  out 0 dc 0.9 ac 1
 
 xdut  vdd 0 dna dnb dpa dpb out vcp vcn vabn vabp vfcn vfcp r2r_classab

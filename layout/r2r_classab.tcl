@@ -67,6 +67,11 @@ proc group {name model w l x cy units} {
         if {$nf == 1 && [lindex $gate_nets 0] eq [lindex $strip_nets 0]} {
             rect m1 [expr {$cx - $pitch / 2 - 0.115}] [expr {$cy + $w / 2.0 - 0.3}] \
                     [expr {$cx + $pitch / 2 + 0.115}] [expr {$cy + $w / 2.0 + $pad + 0.23}]
+            # below 0.5 um the lower gate pad alone misses the metal1 area rule
+            if {$l < 0.5} {
+                rect m1 [expr {$cx - $pitch / 2 - 0.115}] [expr {$cy - $w / 2.0 - $pad - 0.23}] \
+                        [expr {$cx + $pitch / 2 + 0.115}] [expr {$cy - $w / 2.0 + 0.3}]
+            }
         }
         set x [expr {$x + $width + 0.6}]
     }
@@ -252,20 +257,20 @@ set vcp_pin [gateline cascode vcp]
 # ---------------------------------------------------------------- floating source and class-AB control
 
 set strips_16 {}
-for {set k 0} {$k < 8} {incr k} {lappend strips_16 gp gn}
+for {set k 0} {$k < 24} {incr k} {lappend strips_16 gp gn}
 lappend strips_16 gp
-group xm15 nfet_01v8_lvt 0.8 1 1.5 $row3 {{gn gp} vabn}
-group xm16 pfet_01v8_lvt 4 0.5 20.0 $row3 [list $strips_16 [lrepeat 16 vabp]]
-island 18.79 48.49 34.14 55.51
-group xm13 nfet_01v8_lvt 2.8 0.5 38.0 $row3 {{bl tl bl} {vfcn vfcn}}
-group xm14 pfet_01v8_lvt 5.6 0.5 44.0 $row3 {{tl bl tl} {vfcp vfcp}}
-island 42.79 47.69 47.08 56.31
+group xm15 nfet_01v8_lvt 0.84 3 1.5 $row3 {{gn gp} vabn}
+group xm16 pfet_01v8_lvt 4 0.5 9.01 $row3 [list $strips_16 [lrepeat 48 vabp]]
+island 7.8 48.49 48.43 55.51
+group xm13 nfet_01v8_lvt 4.2 0.5 49.2 $row3 {{bl tl} vfcn}
+group xm14 pfet_01v8_lvt 2.8 0.5 52.06 $row3 {{tl bl tl bl tl} {vfcp vfcp vfcp vfcp}}
+island 50.85 48.74 56.72 55.26
 
-tracks xm16 {{gp 7.6 34.14 {18.995 33.935}} {gn 5.6 33.1}}
+tracks xm16 {{gp 7.6 48.43 {8.005 48.225}} {gn 5.6 47.4}}
 # xm15 is too narrow for xm16's tracks, so it has two of its own that
 # reach the gp and gn trunks from the left
 tracks xm15 {{gp 1.0 8.3} {gn 1.0 6.3}}
-tracks {xm13 xm14} {{tl 37.5 47.08 {42.995 46.875}} {bl 37.9 50.4}}
+tracks {xm14 xm13} {{tl 48.7 56.72 {51.055 56.515}} {bl 49.1 55.7}}
 set vabn_pin [gateline xm15 vabn]
 set vabp_pin [gateline xm16 vabp]
 set vfcn_pin [gateline xm13 vfcn]
@@ -273,7 +278,7 @@ set vfcp_pin [gateline xm14 vfcp]
 
 # ---------------------------------------------------------------- nmos at vss
 
-group bottom_cascode nfet_01v8_lvt 5 0.5 27.3 $row4 {
+group bottom_cascode nfet_01v8_lvt 4 0.35 27.3 $row4 {
     {vss vss} vss
     {dpb bl} vcn
     {dpa gn dpa} {vcn vcn}
@@ -288,7 +293,7 @@ set strips_18 {}
 for {set k 0} {$k < 18} {incr k} {lappend strips_18 vss out}
 lappend strips_18 vss
 group xm18 nfet_01v8_lvt 1.6 0.35 $start $row5 [list $strips_18 [lrepeat 36 gn]]
-group bottom_mirror nfet_01v8_lvt 3 2 46.04 $row5 {
+group bottom_mirror nfet_01v8_lvt 2.4 1.6 46.04 $row5 {
     {vss vss} vss
     {dpb vss dpa vss dpb} {bl bl bl bl}
     {vss vss} vss
@@ -306,7 +311,7 @@ trunk 8.0   0.6 {xm17,gp cascode,gp xm16,gp}
 trunk 37.0  0.6 {mirror,dnb cascode,dnb}
 trunk 39.0  0.6 {mirror,dna cascode,dna}
 trunk $top_x(dna) 0.6 {cascode,dna} 31.05
-trunk 41.0  0.6 {mirror,tl cascode,tl xm14,tl}
+trunk 49.0  0.6 {mirror,tl cascode,tl xm14,tl}
 trunk 50.0  0.6 {xm14,bl bottom_cascode,bl bottom_mirror,bl}
 trunk 52.0  0.6 {bottom_cascode,dpb bottom_mirror,dpb}
 trunk $top_x(dpa) 0.6 {bottom_cascode,dpa bottom_mirror,dpa} 31.05
@@ -336,7 +341,7 @@ port_label vabp m2 {*}$vabp_pin
 port_label vfcn m2 {*}$vfcn_pin
 port_label vfcp m2 {*}$vfcp_pin
 
-port_label tl   m3 41.0 58.2 0
+port_label tl   m3 49.0 58.2 0
 port_label gp   m3 8.0 58.2 0
 port_label gn   m3 6.0 47.0 0
 port_label bl   m3 50.0 47.0 0
