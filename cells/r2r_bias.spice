@@ -37,8 +37,8 @@ xmb31 vbn_lo vbp    vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=2 ad=1.16 as=
 xmb32 vbn_lo vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * class-AB bias, nmos side
-* 7.5 uA, half the branch, through exact copies of xm15 and of one xm18
-* finger, so the quiescent current is 36 times the feed
+* 7.5 uA through five copies of xm15 and one xm18 finger, so that xm15
+* sits at a fifth of the feed and the quiescent current is 36 times it
 xmb7  vabn  vbp_lo vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=2 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
 xmb8  vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmb8b vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -48,8 +48,9 @@ xmb8e vabn  vabn  xabn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436
 xmb9  xabn  xabn  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.35 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * class-AB bias, pmos side
-* the same for xm16 and xm17. The class-AB copy's well on its source, as in
-* xm16, keeps its body effect out of the stack.
+* 7.5 uA through an xm16 copy of 104 of its 192 um and one xm17 finger.
+* The class-AB copy's well on its source, as in xm16, keeps its body
+* effect out of the stack.
 xmb10 vabp  vbn_lo vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=4.35 as=5.8 pd=31.74 ps=42.32
 xmb11 vabp  vabp  xabp xabp sky130_fd_pr__pfet_01v8_lvt w=104 l=0.5 nf=26 ad=15.08 as=16.24 pd=111.54 ps=120.12
 xmb12 xabp  xabp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.6 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -21,17 +21,21 @@ xm7   tl  vcp dnb  vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=
 xm8   gp  vcp dna  vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=32 ad=23.2 as=24.65 pd=169.3 ps=179.9
 
 * bottom mirror, folds at the p pair drains
-* 6/2 runs it in strong inversion: its thermal noise was half the input
-* noise at 16/2. vcn sets the fold at 0.3 V to give it the headroom.
+* W/L = 3 runs it in strong inversion: its thermal noise was half the
+* input noise at 16/2. vcn sets the fold at 0.3 V to give it the headroom.
+* Fingers of 2.4 um keep the device out of the nfet_01v8_lvt bins whose
+* Pclm is negative (about 5 to 7 um in all, split into fingers).
 xm9   dpb  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 xm10  dpa  bl  vss vss sky130_fd_pr__nfet_01v8_lvt w=4.8 l=1.6 nf=2 ad=0.696 as=1.392 pd=5.38 ps=10.76
 
 * bottom cascodes
+* At L = 0.35 um their gate-source voltage less saturation voltage is
+* largest, so gn can fall further before xm12 leaves saturation.
 xm11  bl  vcn dpb  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm12  gn  vcn dpa  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * floating current source
-* 14 uA in the left branch. Its gate biases stack a mirror copy under a
+* About 16 uA in the left branch at tt. Its gate biases stack a mirror copy under a
 * copy of xm13 or xm14, so it follows the mirror voltages as the tails
 * move. Both devices sit near weak inversion, so that 0.2 V across them
 * is enough at ss, 1.71 V, -40 C. The pmos well rides on its source,
@@ -40,16 +44,18 @@ xm13  tl  vfcn bl vss sky130_fd_pr__nfet_01v8_lvt w=4.2 l=0.5 nf=1 ad=1.218 as=1
 xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=4 ad=1.624 as=2.436 pd=12.36 ps=18.54
 
 * class-AB control
-* xm15 runs about 0.25 V over threshold, so its gate voltage rises by tens
-* of mV as it takes the branch and turns xm18 down with out near vdd. xm16
-* is wide and near weak inversion on purpose: it stays on there, so gn
-* still follows gp and xm18 adds its gm to the triode pmos. Pmos well on
-* its source as above.
+* The branch is split unevenly. xm15 takes under a tenth of it, about
+* 0.17 V over threshold, and xm16, wide and in weak inversion, the rest.
+* With out at 1.65 V on 1.71 V, gp falls only about 10 mV before the
+* triode pmos sources the load, and that moves under 2 uA from xm16 into
+* xm15, more than doubling its current, so gn drops about 0.1 V and xm18
+* is turned down to a quarter of its mid-rail current at ff, 105 C. Pmos
+* well on its source as above.
 xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
 
 * output pair
-* 36 times the bias stack copies, about 310 uA quiescent at tt. The pmos is
+* 36 times the bias stack copies, about 335 uA quiescent at tt. The pmos is
 * wide for gain in triode with out at 1.65 V on 1.71 V, and at L = 0.6 um
 * its gate sits low enough for the right cascode at ff, 105 C. The nmos is
 * only as wide as the right bottom cascode allows: turned down with out at
