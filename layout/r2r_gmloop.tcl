@@ -169,6 +169,24 @@ proc rx {name side} {
     expr {$cx($name) + $side * ($length($name) / 2.0 + 0.9975)}
 }
 
+# upright resistor: unit k's axis, and its contacts (side -1 bottom, 1 top)
+proc vres {name x y l nx args} {
+    global length units
+    place $name sky130_fd_pr__res_high_po_1p41 $x $y 0 l $l nx $nx {*}$args
+    set length($name) $l
+    set units($name) $nx
+}
+
+proc vrx {name k} {
+    global cx units
+    expr {$cx($name) + ($k - ($units($name) - 1) / 2.0) * 1.89}
+}
+
+proc vry {name side} {
+    global cy length
+    expr {$cy($name) + $side * ($length($name) / 2.0 + 0.9975)}
+}
+
 # m1 joining the contacts of units k1 and k2 on one side
 proc rjoin {name side k1 k2} {
     set x [rx $name $side]
@@ -189,18 +207,17 @@ proc rdummy {name k ringy} {
 # bottom edge, which faces the input block's tails. Devices that share a
 # source and gate share one diffusion, with their drains in ABBA order.
 
-# tail control: xq24 and xq25, xq26; V-to-I: xq21, xr21, xq23 and xq22
+# tail control: xq24 and xq25, xq26
 fet tail_n       nfet_01v8_lvt 0      0    8    4   16 viagl 100 viagr 100
 fet tail_p       pfet_01v8_lvt 72.28  0    8    4   16 viagl 100 viagr 100
-fet limiter      pfet_01v8_lvt 144.56 0    11.2 2   4  viagl 100 viagr 100
-res degen                      155.8  0    21   1      viagl 100
-fet floor        pfet_01v8_lvt 161.0  5.0  0.88 2   1  viagr 100
-fet vtoi         pfet_01v8_lvt 182.8  3.3  6    1   2  viagr 100
 
-# p tail switch: xq27 and xq28 side by side on one source bar, xq29 above
-fet sw_ref       nfet_01v8_lvt 166.0  3.6  3.5  0.35 8 viagl 100 viagr 100
-fet sw_sense     nfet_01v8_lvt 173.3  3.6  3.5  0.35 8 viagl 100
-fet keeper       nfet_01v8_lvt 175.8  9.75 1    4   1
+# xr22 as three units in series between dummies, then the p tail switch
+# stacked at the right edge: xq27, xq28, xq29 and the floor xq23
+res drop                       142.8  0    28.335 5    viagl 100 viagr 100
+fet sw_ref       nfet_01v8_lvt 180.0  0    3.5  0.35 8 viagl 100 viagr 100
+fet sw_sense     nfet_01v8_lvt 180.0  5.07 3.5  0.35 8 viagl 100 viagr 100
+fet keeper       nfet_01v8_lvt 180.0  10.94 1   4   1
+fet floor        pfet_01v8_lvt 180.0  14.34 0.88 2  1  viagr 100
 
 # dV chains: xq2 and xq6, xq1 and xq5, the twelve-unit array, xrc, clamps
 fet chain_sink   nfet_01v8     0      13.0 8    8   8  viagl 100 viagr 100
@@ -240,6 +257,28 @@ for {set r 0} {$r < 4} {incr r} {
 # integrator: the generator stops at 30 um, so four 29.5 um squares
 place cint sky130_fd_pr__cap_mim_m3_1 0 45.0 0 w 29.5 l 29.5 nx 2 ny 2
 
+# V-to-I steering pair in one column left of the mirror rows, bottom to top
+# D B A B B A B D (A xq22a, B xq22b, D dummies on xs), with xq33 above it
+set pair_kind {d b a b b a b d}
+for {set k 0} {$k < 8} {incr k} {
+    fet pair_$k pfet_01v8_lvt 63.92 [expr {45.1 + 6.66 * $k}] 5 1 4 viagl 100 viagr 100
+}
+fet copy_b       pfet_01v8_lvt 63.92  100.2 4   1   8  viagl 100 viagr 100
+
+# beside the column: xq30 and xq32, xr21 between dummies
+fet vbias_t      nfet_01v8     72.5   54.2  4   2   1  viagl 100
+fet vbias_r      nfet_01v8     72.5   59.77 4   2   1  viagl 100
+vres degen                     71.05  66.17 26  3      viagt 100 viagb 100
+
+# tail row above the mirror rows: dummy, half of xq31, xq21, half of xq31,
+# dummy. The w = 8 and w = 9 cells keep 0.27 um apart, since their rings
+# differ in height.
+fet tail_dl      pfet_01v8_lvt 78.21  93.47 8   2   1  viagl 100
+fet tail_ref_a   pfet_01v8_lvt 82.44  93.47 8   2   4
+fet tail_v       pfet_01v8_lvt 93.54  93.47 9   2   32
+fet tail_ref_b   pfet_01v8_lvt 168.76 93.47 8   2   4
+fet tail_dr      pfet_01v8_lvt 179.86 93.47 8   2   1  viagr 100
+
 # ---------------------------------------------------------------- m4 buses
 # Buses run east-west in m4 over the devices, and m3 spines drop to them.
 
@@ -261,16 +300,16 @@ set y_rbl    37.3
 set y_vint   44.21
 set y_rtl    45.6
 
-bus $y_vss    3.0      179.5
-bus $y_vdd    5.0      176.6
-bus $y_vbp    153.41   163.5
-bus $y_split  55.0     169.7
+bus $y_vss    3.0      178.0
+bus $y_vdd    5.0      181.7
+bus $y_vbp    178.5    183.0
+bus $y_split  55.0     182.6
 bus $y_vctlp  60.0     137.0
-bus $y_vctlp2 137.0    181.0
+bus $y_vctlp2 137.0    185.6
 bus $y_vctln  64.0     185.2
-bus $y_vt2    68.8     168.4
-bus $y_vsense [rx centre -1] 174.6
-bus $y_vc     72.1125  178.125
+bus $y_vt2    68.8     183.6
+bus $y_vsense [rx centre -1] 184.6
+bus $y_vc     72.1125  173.0
 bus $y_vb     58.0     110.9075
 bus $y_t2m    40.0     132.165
 bus $y_va     58.0     110.9075
@@ -301,31 +340,6 @@ spine 137.0 [yrel tail_p 1.2] 2 $y_vctlp
 gatetap tail_p 137.0 3
 vrun m3 137.0 $y_vctlp $y_vctlp2
 cut 3 137.0 $y_vctlp2
-
-# ---------------------------------------------------------------- V-to-I
-
-m2bar [yrel limiter -1.5] [concat [strips limiter {0 2 4}] [ring limiter -2] [ring limiter 2]]
-m2bar [yrel limiter 1.5]  [strips limiter {1 3}] [rx degen -1]
-gatebar limiter limiter
-spine 146.5 [yrel limiter -1.5] 2 $y_vdd
-gatespine limiter 153.41 $y_vbp
-
-# xs down to the resistor, xv from its far end up to xq22 and its well
-vrun m2 [rx degen -1] [yc degen] [yrel limiter 1.5] 0.19
-cut 1 [rx degen -1] [yc degen]
-cut 1 [rx degen 1] [yc degen]
-hrun m2 [yc degen] [rx degen 1] 183.0
-vrun m2 183.0 [yc degen] [yrel vtoi -1.2] 0.19
-m2bar [yrel vtoi -1.2] [list [sx vtoi 0] [sx vtoi 2] [ring vtoi 2]] 183.0
-m2bar [yrel vtoi 1.2]  [list [sx vtoi 1]]
-gatebar vtoi vtoi
-spine [sx vtoi 1] [yrel vtoi 1.2] 2 $y_vctln
-viastack 170.0 [ring degen 1] 1 4
-
-m2bar [yrel floor 0] [list [sx floor 1] [ring floor 2]]
-spine [sx floor 1] [yrel floor 0] 2 $y_vdd
-spine [sx floor 0] [yrel floor 0] 1 $y_vctln
-gatetap floor 163.5 4
 
 # ---------------------------------------------------------------- dV chains
 
@@ -380,23 +394,43 @@ spine [rx centre 1] [yc centre] 1 $y_vc
 spine [sx clamp_lo 0] [yc clamp_lo] 1 $y_vdd
 spine [sx clamp_lo 1] [yc clamp_lo] 1 $y_vc
 
-# xq3's ring to the switch rings
-rect m1 166.1 8.0 166.43 [expr {[ring clamp_lo -1] + 0.08}]
+# xq3's ring to xr22's ring
+rect m1 166.1 [expr {[ring drop 1] - 0.1}] 166.43 [expr {[ring clamp_lo -1] + 0.08}]
 
 # xq4: source and well on vc, gate row below
 m2bar [yrel clamp_hi 0.6]  [concat [strips clamp_hi {0 2 4}] [ring clamp_hi -2] [ring clamp_hi 2]]
-m2bar [yrel clamp_hi -0.6] [strips clamp_hi {1 3}] 179.5
+m2bar [yrel clamp_hi -0.6] [strips clamp_hi {1 3}] 177.8
 gatebar clamp_hi clamp_hi -1
 spine [sx clamp_hi 2] [yrel clamp_hi 0.6] 2 $y_vc
-spine 179.5 [yrel clamp_hi -0.6] 2 $y_vss
 
-# ---------------------------------------------------------------- p tail switch
-# split runs from xq25's drains at the left edge on its own m4 line; vt2 is
-# taken from the chain's junction of units 5 and 6.
+# ---------------------------------------------------------------- xr22 and the p tail switch
+# Spines of the switch column, west to east: vss, vbp, vctl_n, vdd, split,
+# vt2, vsense, vctl_p.
 
-m2bar $y_split [concat [strips sw_ref $evens8] [strips sw_sense $evens8]]
-m2bar [yrel sw_ref 0.8]   [strips sw_ref $odds8]
-m2bar [yrel sw_sense 0.8] [strips sw_sense $odds8]
+set x_vss    177.8
+set x_vbp    178.7
+set x_vctln  179.6
+set x_vdd    181.5
+set x_split  182.4
+set x_vt2    183.4
+set x_vsense 184.4
+set x_vctlp  185.4
+
+# xr22: vsh leaves the west end for xq33 above the mirror rows
+rdummy drop 0 [ring drop 1]
+rdummy drop 4 [ring drop -1]
+rjoin drop 1 1 2
+rjoin drop -1 2 3
+viastack [rx drop 1] [ry drop 3] 1 3
+vrun m3 [rx drop 1] [ry drop 3] $y_vdd
+cut 3 [rx drop 1] $y_vdd
+viastack 150.0 [ring drop 1] 1 3
+
+# xq27 and xq28 share the ring between them and the split spine
+m2bar [yrel sw_ref -0.8]   [strips sw_ref $evens8] $x_split
+m2bar [yrel sw_ref 0.8]    [strips sw_ref $odds8] $x_vctlp
+m2bar [yrel sw_sense -0.8] [strips sw_sense $evens8] $x_split
+m2bar [yrel sw_sense 0.8]  [strips sw_sense $odds8] $x_vdd
 
 # Both gate rows are barred: at l = 0.35 the generator puts metal on the
 # contacts at each end, which alone would be under the minimum area.
@@ -404,27 +438,59 @@ foreach side {1 -1} {
     gatebar sw_ref sw_ref $side
     gatebar sw_sense sw_sense $side
 }
-viastack 169.7 $y_split 2 4
-spine 171.0 [yrel sw_ref 0.8] 2 $y_vctlp2
-spine 175.4 [yrel sw_sense 0.8] 2 $y_vdd
-gatespine sw_ref 168.4 $y_vt2
-gatespine sw_sense 174.6 $y_vsense
-spine [ring sw_ref -2] 5.0 1 $y_vss
-rect m1 [ring sw_ref 2] 4.9 [ring sw_sense -2] 5.1
+m2bar [yc sw_ref] [list [ring sw_ref -2]] $x_vss
+cut 2 $x_vss [yc sw_ref]
+
+# keeper xq29 and floor xq23
+m2bar [yc keeper] [list [sx keeper 0]] $x_vss
+m2bar [yc keeper] [list [sx keeper 1]] $x_vctlp
+gatebar keeper keeper
+viastack [xc keeper] [expr {[gy keeper] + 0.05}] 1 2
+hrun m2 [expr {[gy keeper] + 0.05}] $x_vctln [xc keeper]
+
+m2bar [yc floor] [list [sx floor 0]] $x_vctln
+m2bar [yc floor] [list [sx floor 1] [ring floor 2]] $x_vdd
+gatebar floor floor
+viastack [xc floor] [expr {[gy floor] + 0.05}] 1 2
+hrun m2 [expr {[gy floor] + 0.05}] $x_vbp [xc floor]
+
+# spines
+vrun m3 $x_vss $y_vss [yrel clamp_hi -0.6]
+foreach y [list [yc sw_ref] [yc keeper] [yrel clamp_hi -0.6]] { cut 2 $x_vss $y }
+cut 3 $x_vss $y_vss
+
+vrun m3 $x_vbp $y_vbp [expr {[gy floor] + 0.05}]
+cut 2 $x_vbp [expr {[gy floor] + 0.05}]
+cut 3 $x_vbp $y_vbp
+
+vrun m3 $x_vctln $y_vctln [yc floor]
+cut 2 $x_vctln [expr {[gy keeper] + 0.05}]
+cut 2 $x_vctln [yc floor]
+cut 3 $x_vctln $y_vctln
+
+vrun m3 $x_vdd $y_vdd [yc floor]
+cut 2 $x_vdd [yrel sw_sense 0.8]
+cut 2 $x_vdd [yc floor]
+cut 3 $x_vdd $y_vdd
+
+vrun m3 $x_split [yrel sw_ref -0.8] [yrel sw_sense -0.8]
+cut 2 $x_split [yrel sw_ref -0.8]
+cut 2 $x_split [yrel sw_sense -0.8]
+cut 3 $x_split $y_split
+
+gatespine sw_ref $x_vt2 $y_vt2
+gatespine sw_sense $x_vsense $y_vsense
+
+vrun m3 $x_vctlp [yrel sw_ref 0.8] [yc keeper]
+cut 2 $x_vctlp [yrel sw_ref 0.8]
+cut 2 $x_vctlp [yc keeper]
+cut 3 $x_vctlp $y_vctlp2
 
 # vt2 and vsense taps
 cut 1 [expr {$west - 0.7}] 24.4
 hrun m2 24.4 68.8 [expr {$west - 0.7}]
 spine 68.8 24.4 2 $y_vt2
 viastack [rx centre -1] $y_vsense 1 4
-
-# keeper xq29
-m2bar [yc keeper] [list [sx keeper 0]]
-m2bar [yc keeper] [list [sx keeper 1]]
-gatebar keeper keeper
-spine [sx keeper 0] [yc keeper] 2 $y_vss
-spine [sx keeper 1] [yc keeper] 2 $y_vctlp2
-gatespine keeper 178.3 $y_vctln
 
 # R_ref: dummy, xrrefa, xrrefb, dummy
 rdummy rref 0 [ring rref 1]
@@ -549,7 +615,7 @@ for {set r 0} {$r < 4} {incr r} {
 }
 set top [ring mirror_p_3 1]
 set bottom [ring mirror_p_0 -1]
-vrun m1 [ring mirror_p_0 -2] $bottom $top 0.115
+vrun m1 [ring mirror_p_0 -2] $bottom [ring tail_dl 1] 0.115
 vrun m1 [ring mirror_p_0 2] $bottom $top 0.115
 hrun m1 $bottom [ring mirror_p_0 -2] [ring mirror_p_0 2] 0.115
 
@@ -578,9 +644,158 @@ cut 2 110.3 $y_cin
 cut 2 110.3 [yrel cascp_0 1.8]
 cut 3 110.3 $y_vint
 
-# vdd of the mirror rows to the integrator's bottom plate
-cut 2 [ring mirror_p_3 -2] [yrel mirror_p_3 -2.4]
-hrun m3 [yrel mirror_p_3 -2.4] 63.8 [ring mirror_p_3 -2] 0.21
+# ---------------------------------------------------------------- V-to-I
+# Vertical m3 lines run along the pair column, one a net. vctl_n and vss
+# carry on down to their buses, west of the chain.
+
+set x_pair [xc pair_0]
+foreach {net dx} {vctl_n -2.5 vgate -1.5 xsa -0.5 xs 0.5 vrv 1.5 vss 2.5} {
+    set px($net) [expr {$x_pair + $dx}]
+}
+
+set y_xs   99.0
+set y_vbpv 96.9
+set y_vsh  104.9
+set y_vrv  [yc vbias_r]
+set y_xsa  [vry degen -1]
+set y_ibias 56.5
+
+for {set k 0} {$k < 8} {incr k} {
+    set u pair_$k
+    set ys [yrel $u -1.2]
+    set yd [yrel $u 1.2]
+    set sources [strips $u {0 2 4}]
+    set drains [strips $u {1 3}]
+    gatebar $u $u
+    switch [lindex $pair_kind $k] {
+        a {
+            m2bar $ys $sources
+            m2bar $yd $drains $px(vctl_n)
+            cut 2 $px(xsa) $ys
+            cut 2 $px(vctl_n) $yd
+            gatetap $u $px(vgate) 3
+        }
+        b {
+            m2bar $ys [concat $sources [ring $u -2] [ring $u 2]]
+            m2bar $yd $drains $px(vss)
+            cut 2 $px(xs) $ys
+            cut 2 $px(vss) $yd
+            gatetap $u $px(vrv) 3
+        }
+        d {
+            m2bar $ys [concat $sources [ring $u -2] [ring $u 2]]
+            m2bar $yd $drains $px(xs)
+            cut 2 $px(xs) $ys
+            cut 2 $px(xs) $yd
+            gatetap $u $px(xs) 3
+        }
+    }
+}
+
+vrun m3 $px(vctl_n) $y_vctln [yrel pair_5 1.2]
+cut 3 $px(vctl_n) $y_vctln
+vrun m3 $px(vgate) [expr {[gy pair_2] + 0.05}] [expr {[gy pair_5] + 0.05}]
+vrun m3 $px(xsa) [yrel pair_2 -1.2] [yrel pair_5 -1.2]
+vrun m3 $px(xs) [yrel pair_0 -1.2] $y_xs
+cut 3 $px(xs) $y_xs
+vrun m3 $px(vrv) [expr {[gy pair_1] + 0.05}] [yrel copy_b 1.0]
+vrun m3 $px(vss) $y_vss [yrel pair_6 1.2]
+cut 3 $px(vss) $y_vss
+
+# xq33: source and well on vsh, diode on vrv, gate row below
+m2bar [yrel copy_b -1.0] [concat [strips copy_b {0 2 4 6 8}] [ring copy_b -2] [ring copy_b 2]]
+m2bar [yrel copy_b 1.0]  [strips copy_b {1 3 5 7}]
+gatebar copy_b copy_b -1
+gatetap copy_b $px(vrv) 3 -1
+cut 2 $px(vrv) [yrel copy_b 1.0]
+viastack 72.5 [yrel copy_b -1.0] 2 3
+vrun m3 72.5 [yrel copy_b -1.0] $y_vsh
+cut 3 72.5 $y_vsh
+hrun m4 $y_vsh 72.5 [rx drop -1] 0.21
+viastack [rx drop -1] [ry drop 1] 1 3
+vrun m3 [rx drop -1] [ry drop 1] $y_vsh
+cut 3 [rx drop -1] $y_vsh
+
+# xq30 and xq32: sources to the column's vss line, drains on vbpv and vrv
+m2bar [yc vbias_t] [list [sx vbias_t 0] [ring vbias_t -2]] $px(vss)
+cut 2 $px(vss) [yc vbias_t]
+m2bar [yc vbias_r] [list [sx vbias_r 0] [ring vbias_r -2]]
+gatebar vbias_t vbias_t
+gatebar vbias_r vbias_r -1
+vrun m3 [xc vbias_t] $y_ibias [gatetap vbias_r [xc vbias_t] 3 -1]
+gatetap vbias_t [xc vbias_t] 3
+cut 3 [xc vbias_t] $y_ibias
+
+viastack [sx vbias_r 1] $y_vrv 1 4
+hrun m4 $y_vrv $px(vrv) [sx vbias_r 1] 0.21
+cut 3 $px(vrv) $y_vrv
+
+set x_vbpv 77.45
+viastack [sx vbias_t 1] [yc vbias_t] 1 2
+hrun m2 [yc vbias_t] [sx vbias_t 1] $x_vbpv
+cut 2 $x_vbpv [yc vbias_t]
+vrun m3 $x_vbpv [yc vbias_t] $y_vbpv
+cut 3 $x_vbpv $y_vbpv
+
+# xr21: xs at the top, xsa at the bottom; its ring joins xq32's
+foreach k {0 2} {
+    rect m1 [expr {[vrx degen $k] - 0.5}] [ring degen -1] [expr {[vrx degen $k] + 0.5}] [vry degen -1]
+    rect m1 [expr {[vrx degen $k] - 0.5}] [vry degen 1] [expr {[vrx degen $k] + 0.5}] [ring degen 1]
+}
+viastack [vrx degen 1] [vry degen 1] 1 3
+vrun m3 [vrx degen 1] [vry degen 1] $y_xs
+cut 3 [vrx degen 1] $y_xs
+viastack [vrx degen 1] $y_xsa 1 4
+hrun m4 $y_xsa $px(xsa) [vrx degen 1] 0.21
+cut 3 $px(xsa) $y_xsa
+rect m1 [expr {[ring vbias_r -2] - 0.115}] [expr {[ring vbias_r 1] - 0.1}] [expr {[ring vbias_r -2] + 0.115}] [expr {[ring degen -1] + 0.1}]
+
+# ibias from the sinks' gate row
+gatetap sink_0 153.5 3
+vrun m3 153.5 [expr {[gy sink_0] + 0.05}] $y_ibias
+cut 3 153.5 $y_ibias
+hrun m4 $y_ibias [xc vbias_t] 153.5 0.21
+
+# tail row: sources on one bar, drains of xq21 on xs, of xq31 on vbpv
+set y_src [yrel tail_v -3.095]
+set y_drn [yrel tail_v -0.595]
+set odds32 {}
+for {set i 1} {$i < 32} {incr i 2} { lappend odds32 $i }
+m2bar $y_src [concat [strips tail_dl {0 1}] [strips tail_ref_a {0 2 4}] [strips tail_v $evens32] \
+    [strips tail_ref_b {0 2 4}] [strips tail_dr {0 1}] [ring tail_dl -2] [ring tail_dr 2]]
+m2bar $y_drn [strips tail_v $odds32]
+m2bar $y_drn [strips tail_ref_a {1 3}]
+m2bar $y_drn [strips tail_ref_b {1 3}]
+gatebar tail_ref_a tail_ref_b -1
+rect nwell 78.21 93.1 [expr {[xc tail_dr] + 1.98}] [expr {[yc tail_v] + 5.595}]
+
+# dummy gates to vdd
+foreach d {tail_dl tail_dr} {
+    gatebar $d $d -1
+    cut 1 [xc $d] [gy $d -1]
+    vrun m2 [xc $d] [gy $d -1] $y_src 0.19
+}
+
+# xq31 halves as diodes, fed from xq30
+foreach h {tail_ref_a tail_ref_b} {
+    vrun m3 [xc $h] [gatetap $h [xc $h] 3 -1] $y_drn
+    cut 2 [xc $h] $y_drn
+}
+hrun m4 $y_vbpv $x_vbpv [xc tail_ref_a] 0.21
+cut 3 [xc tail_ref_a] $y_vbpv
+
+# xs from the first drain of xq21 to the pair column and xr21
+cut 2 [sx tail_v 1] $y_drn
+vrun m3 [sx tail_v 1] $y_drn $y_xs
+cut 3 [sx tail_v 1] $y_xs
+hrun m4 $y_xs $px(xs) [sx tail_v 1] 0.21
+
+# vdd from the integrator's bottom plate to the tail row, whose left ring
+# joins the mirror rows'
+set x_vddtop 80.0
+hrun m3 106.3 62.5 $x_vddtop 0.21
+vrun m3 $x_vddtop $y_src 106.3
+cut 2 $x_vddtop $y_src
 
 # ---------------------------------------------------------------- integrator
 # The generator joins only each column of the 2 x 2 array. The m3 gaps are
@@ -614,14 +829,14 @@ pin vcn    m1 110.0 [gy cascn_0]
 pin vabn   m2 150.0 100.0
 pin vabp   m2 155.0 100.0
 pin ibias  m1 152.0 [gy sink_0]
-pin vbp    m4 158.0 $y_vbp
+pin vbp    m4 182.0 $y_vbp
 pin vt2    m1 $west [expr {([ry chain 5] + [ry chain 6]) / 2.0}]
 pin vcl_lo m1 [xc clamp_lo] [gy clamp_lo]
 pin vcl_hi m1 [xc clamp_hi] [gy clamp_hi -1]
 pin vbp_dv m1 [xc chain_source] [gy chain_source]
 pin vbn_dv m1 [xc chain_sink] [gy chain_sink]
 pin vint   m4 80.0 $y_vint
-pin vgate  m1 [xc vtoi] [gy vtoi]
+pin vgate  m1 [xc pair_2] [gy pair_2]
 pin vfcn   m1 [xc float_n] [gy float_n]
 pin vfcp   m1 [xc float_p] [gy float_p]
 
