@@ -438,6 +438,9 @@ foreach side {1 -1} {
     gatebar sw_ref sw_ref $side
     gatebar sw_sense sw_sense $side
 }
+foreach side {-2 2} {
+    vrun m1 [ring sw_ref $side] [ring sw_ref -1] [ring sw_sense 1] 0.115
+}
 m2bar [yc sw_ref] [list [ring sw_ref -2]] $x_vss
 cut 2 $x_vss [yc sw_ref]
 
@@ -692,6 +695,12 @@ for {set k 0} {$k < 8} {incr k} {
     }
 }
 
+# The stacked units' ring sides stop short of each shared corner, so m1
+# runs the full height on both sides.
+foreach side {-2 2} {
+    vrun m1 [ring pair_0 $side] [ring pair_0 -1] [ring pair_7 1] 0.115
+}
+
 vrun m3 $px(vctl_n) $y_vctln [yrel pair_5 1.2]
 cut 3 $px(vctl_n) $y_vctln
 vrun m3 $px(vgate) [expr {[gy pair_2] + 0.05}] [expr {[gy pair_5] + 0.05}]
@@ -720,6 +729,7 @@ cut 3 [rx drop -1] $y_vsh
 m2bar [yc vbias_t] [list [sx vbias_t 0] [ring vbias_t -2]] $px(vss)
 cut 2 $px(vss) [yc vbias_t]
 m2bar [yc vbias_r] [list [sx vbias_r 0] [ring vbias_r -2]]
+vrun m1 [ring vbias_t -2] [ring vbias_t -1] [ring vbias_r 1] 0.115
 gatebar vbias_t vbias_t
 gatebar vbias_r vbias_r -1
 vrun m3 [xc vbias_t] $y_ibias [gatetap vbias_r [xc vbias_t] 3 -1]
@@ -793,8 +803,8 @@ hrun m4 $y_xs $px(xs) [sx tail_v 1] 0.21
 # vdd from the integrator's bottom plate to the tail row, whose left ring
 # joins the mirror rows'
 set x_vddtop 80.0
-hrun m3 106.3 62.5 $x_vddtop 0.21
-vrun m3 $x_vddtop $y_src 106.3
+hrun m3 106.3 62.5 [expr {$x_vddtop + 0.21}] 0.21
+vrun m3 $x_vddtop $y_src [expr {106.3 + 0.21}]
 cut 2 $x_vddtop $y_src
 
 # ---------------------------------------------------------------- integrator
