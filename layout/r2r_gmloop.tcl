@@ -243,7 +243,7 @@ for {set k 0} {$k < 4} {incr k} {
 }
 fet float_n      nfet_01v8_lvt 96.0   38.0 2.8  0.5 4  viagb 100
 
-# xq20a/b sit in a well of their own on rtl, like xq22 on xv
+# xq20a/b sit in a well of their own on rtl, like the steering pair on xs
 fet float_p      pfet_01v8_lvt 90.0   37.3 5.6  0.5 4  viagl 100 viagr 100
 
 # top fold: cascodes as ABBAABBA (A xq13, B xq14), four rows of xq11 and xq12
