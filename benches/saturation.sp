@@ -71,7 +71,7 @@ set devices = ( $devices xbias.xmb10.$ns xbias.xmb11.$pl xbias.xmb12.$pl xbias.x
 set devices = ( $devices xbias.xmb17.$ns xbias.xmb18.$ps xbias.xmb19.$ns xbias.xmb20.$pl xbias.xmb21.$pl )
 set devices = ( $devices xbias.xmb22.$ns xbias.xmb23.$pl xbias.xmb24.$nl xbias.xmb25.$nl xbias.xmb26.$ns )
 set devices = ( $devices xbias.xmb27.$pl xbias.xmb28.$pl xbias.xmb29.$ns xbias.xmb30.$pl xbias.xmb31.$pl )
-set devices = ( $devices xbias.xmb32.$ns )
+set devices = ( $devices xbias.xmb32.$ns xbias.xmb8b.$nl xbias.xmb8c.$nl xbias.xmb8d.$nl xbias.xmb8e.$nl )
 
 * mid-rail currents
 let ndevices = 0
