@@ -396,9 +396,41 @@ The saturation bench of the first release left out the output and class-AB devic
 44. A model bin with a negative Pclm
 ====================================
 
-nfet_01v8_lvt devices of 3 to 3.5 um a finger fall into a model bin whose Pclm is negative. ngspice stops on it in BSIM4's parameter check unless ``ng_nomodcheck`` is set, which the sign-off's own start-up file sets, so the runs went on. Widths of 2.5 and 4 um a finger are outside that bin. A plain ngspice run of a bench deck showed it.
+nfet_01v8_lvt devices of about 3 to 3.5 um a finger, and some of 5 to 7 um in all with several fingers, fall into a model bin whose Pclm is negative. ngspice stops on it in BSIM4's parameter check unless ``ng_nomodcheck`` is set, which the sign-off's own start-up file sets, so the runs went on. A plain ngspice run of a bench deck showed it on the bottom mirror (xm9 and xm10 at 6/2 with two fingers) and on the floating-source nmos. Both were moved out of the bin (4.8/1.6 and 4.2/0.5). Copies of the class-AB load bench's deck at tt, ss_cold and ff_hot, run without ``ng_nomodcheck``, now pass the check for every device of the driver.
 
 45. Python on a fresh machine
 =============================
 
 Current Debian refuses ``pip install`` outside a virtual environment (PEP 668), so ``make sim`` and ``make test`` stopped at their first install. The make targets now create a virtual environment in build/venv from the system Python, install NumPy and pytest into it, and put its bin folder first on PATH for every recipe, so that the post scripts which signoff starts run in it too.
+
+46. Class-AB control at the 1.71 V rail
+=======================================
+
+With the class-AB control devices near weak inversion, the output device that is being turned off kept half or more of its quiescent current, and with out at 1.65 V on 1.71 V the output stage had no gain left: the unity-gain frequency at ff_hot_1v71 and 1.65 V was 4.84 MHz and the supply rejection 32.1 dB at 10 kHz. The control is now split unevenly. xm15 (0.84/3) takes under a tenth of the branch at about 0.17 V over threshold, and xm16 (192/0.5) the rest in weak inversion. With out at 1.65 V the triode pmos pulls gp down by only about 10 mV, but that moves under 2 uA from xm16 into xm15, more than doubling its current, so gn drops by about 0.1 V and xm18 is turned down to 24.9 % of its mid-rail current at ff_hot_1v71. Its bias copy is five xm15 devices in parallel on one xm18 finger, so xm15 sits at a fifth of the 7.5 uA feed. The bottom cascodes went to 8/0.35, which lowers the fold by about 13 mV and gives xm12 its headroom when gn falls. In ``signoff sim`` on the schematic at ff_hot_1v71 and 1.65 V the unity-gain frequency is now 10.5 MHz with 68.3 deg, and the supply rejection 53.6 dB at 10 kHz.
+
+At the corners with a 1.8 or 1.89 V supply the pmos at 1.65 V is barely in triode, so nothing turns xm18 down there, and with no load at gain 1 both devices carry the same current (58 % of mid-rail at tt, 69 % at ff_hot). At 0.15 V both carry 112 to 133 % of it, because xm16 cannot turn the pmos down (note 47).
+
+47. Class-AB under load
+=======================
+
+The class-AB load bench holds out at 0.9 V and draws 0.6 mA from it, then pushes 0.6 mA into it, and reads the off device's current against its own current without load. With the control of note 46, xm18 keeps under 0.5 % when the pmos sources, so it is cut off, and xm17 keeps 87 to 96 % when the nmos sinks, since xm16 already carries nine tenths of the branch and can take no more. The project's row asks for at most 25 % both ways. Three attempts were recorded, on the schematic, with copies of the class-AB load bench and of the saturation, open-loop and supply rejection benches:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - uneven split of note 46, xm15 0.84/3 and xm16 192/0.5
+     - under 0.5 % sourcing, 87 to 96 % sinking; every driver row met
+   * - even split in strong inversion, xm15 1.5/0.5 and xm16 4.5/1, bias copies alike
+     - about 34 % both ways at tt and 33 to 38 % at the hot corners, under a 1.6 mA load; the pmos bias stack's feed xmb10 12 mV from triode at ss_cold; 52.6 % at 1.65 V without load at ff_hot_1v71
+   * - split near 56/44 %, xm15 1.2/0.5 and xm16 4/1
+     - 33 to 43 % under 0.8 mA; unity-gain frequency 7.41 MHz and supply rejection 36.6 dB at ff_hot_1v71 and 1.65 V
+
+In strong inversion the off device's floor is (1 - (a/b)(sqrt(r) - 1))^2 of its quiescent current, with a and b the control and output overdrives and r the branch over the control device's quiescent share. A quarter each way needs both control devices near half the branch at about 1.2 times the output overdrives. The pmos stack then leaves under 0.1 V for its feed at ss, 1.71 V, -40 C, and at the 1.71 V rail the control loses the steep turn-down that the unity-gain and supply rejection rows need. The uneven split stays, and the row stands in the pending list. A control that acts on each output gate apart (a minimum selector) is the route, not built.
+
+48. gm loop layout with the steering pair
+=========================================
+
+The V-to-I of note 40 fitted into the gm loop's box without growing it (20054 um2). The steering pair xq22a and xq22b is one column of 4-finger units in the order dummy, B, A, B, B, A, B, dummy on one well tied to xs, and xq31 is split in two halves on either side of xq21 in one row. xr22 needs 85 um of length, and no free run was that long, so it is drawn as three 28.3 um units in series with a dummy at each end. Each unit carries its own contact resistance, so the extracted xr22 is about 510 Ohm, 2.6 %, higher than one resistor, and the steering reference sits about 5 mV lower. The extracted gm loop in the driver gives a gm loop margin of 64.9 deg at tt and 66.5 deg at ff_hot_1v71 (0.9 V) and a start-up of 2.48 us at tt, from ``signoff sim`` with the core blocks extracted.
