@@ -49,8 +49,9 @@ xm14  bl  vfcp tl tl  sky130_fd_pr__pfet_01v8_lvt w=11.2 l=0.5 nf=4 ad=1.624 as=
 * With out at 1.65 V on 1.71 V, gp falls only about 10 mV before the
 * triode pmos sources the load, and that moves under 2 uA from xm16 into
 * xm15, more than doubling its current, so gn drops about 0.1 V and xm18
-* is turned down to a quarter of its mid-rail current at ff, 105 C. Pmos
-* well on its source as above.
+* is turned down to a quarter of its mid-rail current at ff, 1.71 V, 105 C.
+* xm16 has little branch current left to take, so the pmos is hardly turned
+* down when out sinks. Pmos well on its source as above.
 xm15  gp  vabn gn vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=3 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=29 pd=205.92 ps=214.5
 

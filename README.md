@@ -95,7 +95,7 @@ Each core block is drawn by one Magic Tcl script in layout/ from the kit's devic
 
 ## 5. Commands
 
-The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with pip, GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The make targets install the Python packages that they import (NumPy and pytest, and matplotlib for the datasheet). The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs these tools on the machine: ngspice 45 (with d_cosim and its Icarus library), Icarus Verilog 13, Yosys and OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen and KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with its venv module (python3-venv on Debian), GNU Make, and `signoff`, the sign-off command that judges the benches against the specification. The make targets create a virtual environment in build/venv from the system Python (`SYSTEM_PYTHON`, python3 by default), install the packages that the project imports into it (NumPy and pytest, and matplotlib for the datasheet) and run every Python step from it, the post scripts that signoff starts included. Current Debian refuses `pip install` outside a virtual environment. The last line of a `signoff run` is its verdict. Only SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
 On a fresh machine, the main job (the whole driver with its logic at the typical corner, through `signoff sim`) is:
 
