@@ -145,8 +145,8 @@ def step_parameters(runner, loops, start, stop):
 def transistor_settling(runner, start):
     folder = runner.run(f"step_{start}", "model/step.sp", vstart=start)
     time, out = record(folder, "step.dat", ["time", "v(out)"])
-    rising, _ = measure.settling_time(time, out, 20e-9, 720e-9)
-    falling, _ = measure.settling_time(time, out, 720e-9, 1420e-9)
+    rising, _ = measure.settling_time(time, out, 20e-9, 1220e-9)
+    falling, _ = measure.settling_time(time, out, 1220e-9, 2420e-9)
     return rising, falling
 
 

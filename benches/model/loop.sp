@@ -28,6 +28,11 @@ rheld   held  vgate {hold > 0.5 ? 1e-3 : 1e12}
 rint    held  vint  {hold > 0.5 ? 1e-3 : 1e12}
 cfreeze vint  0     1
 
+* p tail switch held at AC ground, as in the open-loop bench: near vsense =
+* vt2 its own loop through out and the p tails opens the gain-1 loop into a
+* right-half-plane pole
+cfreezep xdut.vctl_p vdd 1
+
 vinj  vinn vfb dc 0 ac {acv}
 iinj  0 vfb dc 0 ac {aci}
 
