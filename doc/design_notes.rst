@@ -434,3 +434,8 @@ In strong inversion the off device's floor is (1 - (a/b)(sqrt(r) - 1))^2 of its 
 =========================================
 
 The V-to-I of note 40 fitted into the gm loop's box without growing it (20054 um2). The steering pair xq22a and xq22b is one column of 4-finger units in the order dummy, B, A, B, B, A, B, dummy on one well tied to xs, and xq31 is split in two halves on either side of xq21 in one row. xr22 needs 85 um of length, and no free run was that long, so it is drawn as three 28.3 um units in series with a dummy at each end. Each unit carries its own contact resistance, so the extracted xr22 is about 510 Ohm, 2.6 %, higher than one resistor, and the steering reference sits about 5 mV lower. The extracted gm loop in the driver gives a gm loop margin of 64.9 deg at tt and 66.5 deg at ff_hot_1v71 (0.9 V) and a start-up of 2.48 us at tt, from ``signoff sim`` with the core blocks extracted.
+
+49. Benches at the crossings
+============================
+
+The first ``make crossings`` run on the extracted core gave three benches without figures, none of them a fault of the circuit. The model bench's loop deck met the p tail switch's own loop of note 41 at 0.9 V and now holds the p tail control at AC ground too. Its transistor step held each level for 700 ns, which the settling measure refuses once the settling passes 233 ns, and at ss_rclow_cold the amplifier takes 306 ns; it now holds 1.2 us as the settling bench does. The function bench read its last level, a gain-4 step from 0.2 to 1.5 V whose input crosses both pairs' hand-over, 0.8 us after the step, and at ff_low_hot out still moved by 0.33 mV over the 200 ns window as the gm loop recovered. In a copy of that run with a longer record out settled to 1.4914 V by 7.7 us, 1.1 us after the step, so the last level now holds 1.2 us like the levels after a gain change.
