@@ -167,6 +167,8 @@ The gain is set by gain[1:0] as given in the following table.
 
 gain[1:0] is sampled on the rising edge of clk. A gain change takes two rising clk edges. The new feedback switch closes on the first edge and the old one opens on the second, so the loop is never open. clk must not stop between the two edges, because two closed feedback switches leave the gain near 1. clk may be held still while no change is pending.
 
+At gain 1 a foot switch at the bottom of each string opens both strings, so that out drives no resistive load. At gains 2 and 4 both strings load out.
+
 rst_n is asynchronous and selects gain 1 at once. It must be low before the first rising clk edge, because the select registers are unknown until then.
 
 7.2 Bias
