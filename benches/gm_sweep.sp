@@ -61,6 +61,11 @@ cfdnb dnb_c 0 1
 cfdpa dpa_c 0 1
 cfdpb dpb_c 0 1
 
+* Each common mode solves its operating point afresh, and the direct Newton
+* attempt from zero fails on this circuit at every one, so it is skipped.
+* The figures stay the same and the run takes about a tenth less time.
+.option noopiter
+
 .control
 let points = 31
 let cms = vector(points)
