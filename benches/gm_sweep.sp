@@ -61,9 +61,9 @@ cfdnb dnb_c 0 1
 cfdpa dpa_c 0 1
 cfdpb dpb_c 0 1
 
-* Each common mode solves its operating point afresh, and the direct Newton
-* attempt from zero fails on this circuit at every one, so it is skipped.
-* The figures stay the same and the run takes about a tenth less time.
+* Each common mode solves its operating point afresh. The direct Newton
+* attempt from zero failed at all 31 in a run at ss_rclow_hot on the
+* extracted core, so it is skipped: the same figure in 9 % less time.
 .option noopiter
 
 .control
