@@ -236,65 +236,106 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
 27. Corner crossings
 ====================
 
-``make crossings`` runs each block's shortest bench at the six crossings of the supply, temperature and passives that the specification's ranges allow, on the schematic. The table gives the worst figure of each row; the crossing corners are ss_cold (ss, 1.71 V, -40 C, high R and C), ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C), ff_rchigh_cold and ff_rchigh_hot (ff, 1.71 V, high R and C).
-
-The table below gives the worst figure of each row at each crossing, from ``make crossings`` run on the cells as committed with this note (schematic netlists).
+``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing. It comes from the ``make crossings`` run on commit 3f89918 with the benches of this note, and from a second run on commit 336f058 for the function and model benches, which the first left without figures (note 49); that second run was stopped before its mismatch samples and two model corners ended, and the cells it left are marked not run. The saturation rows come from ``signoff sim`` of the saturation configuration and the class-AB load bench on the same cells.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 12 12 12 12 12 12 12
+   :widths: 34 11 11 11 11
 
    * - Row (limit)
-     - ss_cold
      - ff_low_hot
      - ss_rclow_cold
      - ss_rclow_hot
      - ff_rchigh_cold
-     - ff_rchigh_hot
    * - gm variation, % (at most 10)
-     - 3.37
-     - 5.63
-     - 3.60
-     - 6.62
-     - 4.66
-     - 9.56
+     - 4.92
+     - 3.62
+     - 4.41
+     - 3.70
+   * - gm variation, 30 mismatch samples, % (at most 10)
+     - 8.81
+     - not run
+     - not run
+     - not run
+   * - gm variation at gains 2 and 4, % (at most 10)
+     - 3.62
+     - 3.19
+     - 3.08
+     - 3.97
    * - unity-gain bandwidth, MHz (at least 8)
-     - 11.4
-     - 7.66
-     - 15.9
-     - 11.1
-     - 8.82
-     - 5.43
-   * - phase margin at gain 1, deg (at least 55)
-     - 71.3
-     - 63.4
-     - 62.2
-     - 62.2
-     - 73.4
-     - 71.9
-   * - gm loop phase margin, deg (at least 45)
-     - 65.2
-     - 58.8
-     - 65.6
-     - 63.2
-     - 59.2
-     - 59.1
-   * - loop-gain phase margin at gains 2 and 4, deg (at least 45)
-     - 61.6
-     - 56.0
-     - 56.8
-     - 55.8
-     - 61.2
-     - 61.5
-   * - saturation margin, mV (at least 30, project row)
-     - 36.6
-     - -35.8
      - 14.4
-     - -23.4
-     - 31.9
-     - -7.66
+     - 19.7
+     - 14.9
+     - 13.2
+   * - phase margin at gain 1, deg (at least 55)
+     - 53.7
+     - 52.2
+     - 51.8
+     - 66.5
+   * - settling, ns (at most 400)
+     - 194
+     - 306
+     - 284
+     - 189
+   * - input noise, nV/rtHz (at most 30)
+     - 24.3
+     - 16.3
+     - 24.1
+     - 18.6
+   * - offset sigma, 30 samples, mV (at most 4)
+     - 2.54
+     - not run
+     - not run
+     - not run
+   * - gm loop phase margin, deg (at least 45)
+     - 64.4
+     - 71.5
+     - 68.2
+     - 69.5
+   * - loop-gain phase margin at gains 2 and 4, deg (at least 45)
+     - 54.8
+     - 57.1
+     - 54.3
+     - 60.1
+   * - start-up, us (at most 5)
+     - 2.01
+     - 3.36
+     - 2.56
+     - 2.56
+   * - supply rejection at 10 kHz, dB (at least 46)
+     - 54.9
+     - 65.5
+     - 59.6
+     - 62.9
+   * - function, mV (at most 10)
+     - 8.60
+     - 2.38
+     - 3.62
+     - 1.72
+   * - model settling agreement, % (at most 15)
+     - 12.8
+     - not run
+     - no figure
+     - not run
+   * - saturation margin, mV (at least 30, project row)
+     - 33.9
+     - 50.9
+     - 39.4
+     - 48.7
+   * - output pair saturation margin, mV (at least 30, project row)
+     - -231
+     - -78.0
+     - -185
+     - -111
+   * - class-AB off device under 0.6 mA, % (at most 25, project row)
+     - 95.5
+     - 87.3
+     - 93.4
+     - 92.7
 
-Two cases stay open and are listed in the pending list. The unity-gain frequency at 1.65 V falls below 8 MHz at ff, 1.71 V, 105 C: with out 60 mV below vdd the output pmos is in deep triode, the output stage has no gain, and the loop gain at 100 kHz drops to 30 dB. A wider output pmos made it worse (7.3 MHz at ff_low_hot), because its triode resistance fell with its width. The chain source of the replica's dV loses saturation at 1.65 V at the hot 1.71 V crossings (note 26); the gm row still holds there, at 9.6 % with high resistors.
+The offset row is judged at tt in CI, so the crossings run draws its samples at the first crossing only. Three cases stay open and are listed in the pending list. The gain-1 phase margin at 1.65 V falls to 51.8 to 53.7 deg at the three crossings with low resistors and capacitors: the input gm is highest and the Miller capacitors smallest there, while out 60 mV below vdd leaves the output stage weak. In copies of the extracted deck at ss_rclow_hot a 10 % longer R_ref gave 54.0 deg, an xm18 1.5 times as wide 51.7 deg, an xm15 twice as wide 51.0 deg (half as wide 52.6 deg) and an xm16 two thirds as wide 52.5 deg. A 21 % longer R_ref gave 55.9 deg at 13.3 MHz, but its row in the drawn gm loop already spans the block's box, and 14 um more would take the block over its area row. The output pair and class-AB rows miss at every corner (notes 43 and 47). At ss_rclow_hot the model bench gives no figure: the held loop of its step from 0.15 V, with the tails at their 0.15 V currents and the pairs at 0.65 V, crosses at 79 MHz with -69 deg, an unstable loop that the model's fit cannot follow. On the transistors that step settles in 284 ns.
+
+The crossings of the first release are gone from the pending list. The unity-gain frequency at 1.65 V is now 13.2 MHz or more at every crossing (note 46), and the chain source of the replica's dV, now in the saturation list, keeps 30 mV at every corner and crossing (note 39).
 
 28. What extraction moved
 =========================

@@ -28,7 +28,7 @@ vhold vgate 0 {vgate_hold}
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 0.1n 80n
+tran 0.1n 200n
 wrdata slew.dat v(out)
 .endc
 
