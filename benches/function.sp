@@ -1,9 +1,10 @@
 * function.sp  whole driver with its logic, gain codes and inputs stepped
 * ---------------------------------------------------------------------------
 * Gain 1 takes 0.15, 0.9 and 1.65 V, gain 2 takes 0.1 and 0.75 V and gain 4
-* takes 0.05 and 0.375 V. Each level holds 1 us (1.2 us after a gain change,
-* which takes two clk edges, and for the last step, which crosses both
-* pairs' hand-over at gain 4) and is read over its last 200 ns.
+* takes 0.05 and 0.375 V. Each level at gain 1 holds 1 us and each at gains
+* 2 and 4 holds 1.6 us, since their steps cross both pairs' hand-over and
+* the gm loop takes about 1.2 us to recover; every level is read over its
+* last 200 ns.
 
 .include ../cells/r2r_driver.spice
 
@@ -18,8 +19,8 @@ ibias vdd ibias 10u
 
 * input through 1 kOhm, 1 ns edges
 vsrc  src 0 pwl(0 0.15  1.2u 0.15  1.201u 0.9  2.2u 0.9  2.201u 1.65
-+               3.2u 1.65  3.201u 0.1  4.4u 0.1  4.401u 0.75  5.4u 0.75
-+               5.401u 0.05  6.6u 0.05  6.601u 0.375  7.8u 0.375)
++               3.2u 1.65  3.201u 0.1  4.8u 0.1  4.801u 0.75  6.4u 0.75
++               6.401u 0.05  8.0u 0.05  8.001u 0.375  9.6u 0.375)
 rsrc  src inp 1k
 
 * clk at 10 MHz, reset and gain code, 50 Ohm and 100 ps edges
@@ -27,9 +28,9 @@ vclk  clk_s 0 pulse(0 {vdd} 50n 100p 100p 49.9n 100n)
 rclk  clk_s clk 50
 vrst  rst_s 0 pwl(0 0  150n 0  150.1n {vdd})
 rrst  rst_s rst_n 50
-vg1   g1_s 0 pwl(0 0  5.37u 0  5.3701u {vdd})
+vg1   g1_s 0 pwl(0 0  6.37u 0  6.3701u {vdd})
 rg1   g1_s gain1 50
-vg0   g0_s 0 pwl(0 0  3.17u 0  3.1701u {vdd}  5.37u {vdd}  5.3701u 0)
+vg0   g0_s 0 pwl(0 0  3.17u 0  3.1701u {vdd}  6.37u {vdd}  6.3701u 0)
 rg0   g0_s gain0 50
 
 xdut  vdd 0 inp out ibias clk rst_n gain1 gain0 r2r_driver
@@ -37,21 +38,21 @@ cload out 0 10p
 
 .control
 save v(out)
-tran 0.5n 7.8u
+tran 0.5n 9.6u
 meas tran lvl1 avg v(out) from=1.0u to=1.2u
 meas tran lvl2 avg v(out) from=2.0u to=2.2u
 meas tran lvl3 avg v(out) from=3.0u to=3.2u
-meas tran lvl4 avg v(out) from=4.2u to=4.4u
-meas tran lvl5 avg v(out) from=5.2u to=5.4u
-meas tran lvl6 avg v(out) from=6.4u to=6.6u
-meas tran lvl7 avg v(out) from=7.6u to=7.8u
+meas tran lvl4 avg v(out) from=4.6u to=4.8u
+meas tran lvl5 avg v(out) from=6.2u to=6.4u
+meas tran lvl6 avg v(out) from=7.8u to=8.0u
+meas tran lvl7 avg v(out) from=9.4u to=9.6u
 meas tran pp1 pp v(out) from=1.0u to=1.2u
 meas tran pp2 pp v(out) from=2.0u to=2.2u
 meas tran pp3 pp v(out) from=3.0u to=3.2u
-meas tran pp4 pp v(out) from=4.2u to=4.4u
-meas tran pp5 pp v(out) from=5.2u to=5.4u
-meas tran pp6 pp v(out) from=6.4u to=6.6u
-meas tran pp7 pp v(out) from=7.6u to=7.8u
+meas tran pp4 pp v(out) from=4.6u to=4.8u
+meas tran pp5 pp v(out) from=6.2u to=6.4u
+meas tran pp6 pp v(out) from=7.8u to=8.0u
+meas tran pp7 pp v(out) from=9.4u to=9.6u
 
 * settled errors against gain x input
 let errs = 1000 * abs(vector(7))
