@@ -480,3 +480,8 @@ The V-to-I of note 40 fitted into the gm loop's box without growing it (20054 um
 ============================
 
 The first ``make crossings`` run on the extracted core gave three benches without figures, none of them a fault of the circuit. The model bench's loop deck met the p tail switch's own loop of note 41 at 0.9 V and now holds the p tail control at AC ground too. Its transistor step held each level for 700 ns, which the settling measure refuses once the settling passes 233 ns, and at ss_rclow_cold the amplifier takes 306 ns; it now holds 1.2 us as the settling bench does. The function bench read its last level, a gain-4 step from 0.2 to 1.5 V whose input crosses both pairs' hand-over, 0.8 us after the step, and at ff_low_hot out still moved by 0.33 mV over the 200 ns window as the gm loop recovered. In a copy of that run with a longer record out settled to 1.4914 V by 7.7 us, 1.1 us after the step, so the last level now holds 1.2 us like the levels after a gain change.
+
+50. Run time of the sign-off at four corners
+============================================
+
+The CI run of commit 4b9c42c (``bash .ci/run`` on a fresh clone with an empty HOME) took 79 min 45 s on 8 cores, against the 30 minutes aimed at, and the driver's configuration took 4638 s of it. The gm sweep dominates: 132 runs (the nominal run and 30 mismatch samples at each of four corners, and the gain-2 and gain-4 runs) of 31 common modes each, on the extracted core. Each common mode solves its operating point afresh by gmin stepping, and at about a third of them the dynamic stepping fails and true gmin stepping follows. One run took about 2 minutes at tt with four others beside it (``signoff sim`` of the gm sweep at tt with two samples), where the gm sweep on the schematic netlists took about 23 s a run. Skipping the direct Newton attempt saved 9 % on a run at ss_rclow_hot with the same figure. A fixed ladder of ten gmin steps failed there and fell back to source stepping and a transient, and a nodeset on the integrator output and the KLU solver saved nothing that the load on the machine did not hide. A DC sweep with continuation cannot give the differential transconductance with the loop closed, and reading it from copies of the input block would measure copies with mismatch of their own. The run time stays open. The function bench's longer levels (note 49 and its 1.6 us levels at gains 2 and 4) add about a fifth to its own run at each corner.

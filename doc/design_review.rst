@@ -165,7 +165,7 @@ The landed schematic was read device by device, and its operating points and ben
 4. Review of the first release
 ==============================
 
-The released driver was read at a design review (netlists, benches, layout scripts and model), and its operating points, loop gains, supply rejection and gm sweep with mismatch were run at ff, 1.71 V, 105 C with high and with low passives, core blocks extracted. That point lies inside the specified ranges but outside the three corners of the release. The table below gives each case found, its severity, the fix and the run that covers it. Figures in the last column are from the CI run named in the README's results, on the extracted core for the rows of the driver and on the schematic for the saturation configuration, unless the column says otherwise.
+The released driver was read at a design review (netlists, benches, layout scripts and model), and its operating points, loop gains, supply rejection and gm sweep with mismatch were run at ff, 1.71 V, 105 C with high and with low passives, core blocks extracted. That point lies inside the specified ranges but outside the three corners of the release. The table below gives each case found, its severity, the fix and the run that covers it. Figures in the last column are from the CI run of commit 4b9c42c, on the extracted core for the rows of the driver and on the schematic for the saturation configuration, unless the column says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -180,7 +180,7 @@ The released driver was read at a design review (netlists, benches, layout scrip
      - At ff, 1.71 V, 105 C with high passives and the input at 1.65 V the unity-gain frequency was 4.84 MHz against 8, the loop gain flat at 30 dB below 10 kHz and the supply rejection 32.1 dB at 10 kHz against 46. The README printed the row as met.
      - high
      - Fourth corner ff_hot_1v71 in every configuration, from the specification's locked limits; class-AB control and p tail switch below (cases 25 and 26).
-     - every row at ff_hot_1v71; unity-gain frequency XXUGB at 1.65 V, supply rejection XXPSRR
+     - every row at ff_hot_1v71; unity-gain frequency 9.99 MHz at 1.65 V, supply rejection 53.3 dB at 10 kHz
    * - 25
      - With out at 1.65 V the output pmos sourced 280 uA with 61 mV across it. The class-AB control ran at 28 mV of overdrive, so the off device kept 185 of its 310 uA, and both gain strings drew about 100 uA from out at gain 1, where they do nothing.
      - high
@@ -190,7 +190,7 @@ The released driver was read at a design review (netlists, benches, layout scrip
      - gm sweep with four mismatch samples at the same point gave 9.4 to 11.0 %. The upper centre clamp could not hold the replica centre, which sat 108 mV above its level, and the chain source xq1 was 36 mV into triode.
      - high
      - p tail switch at vt2, so that every p pair is off above about 1 V; keeper on the pmos mirror; upper clamp from a wide follower near vdd - 0.3 V, lower clamp below the range (design note 39).
-     - gm_variation_mismatch, 30 samples at the four corners (XXGMMM); chain source in the saturation list
+     - gm_variation_mismatch, 30 samples at the four corners (8.86 % worst, ff_hot; 4.90 % at ff_hot_1v71); chain source in the saturation list
    * - 27
      - The distortion note blamed the gm loop's lag alone. The sense path (-45 deg at 2.2 to 2.5 MHz) leaves the replica about 27 mV of common mode behind the main pairs at 250 kHz, near -55 dBc even with an ideal gm loop.
      - medium
@@ -200,4 +200,4 @@ The released driver was read at a design review (netlists, benches, layout scrip
      - The saturation bench left out the output and class-AB devices at 0.15 and 1.65 V and the p pair and its tails at 1.65 V. The crossings ran outside CI at nominal only, and supply rejection was never run there.
      - high
      - Exclusions only for devices under 5 % of their mid-rail current or under 0.1 uA, each echoed; the output pair in a row of its own; the saturation configuration at the four corners and the four other crossings; ``make crossings`` runs every per-corner row of the driver on the extracted core (design notes 27 and 43).
-     - saturation_margin (XXSAT); output_saturation_margin, out of reach; crossings table in design note 27
+     - saturation_margin (30.9 mV worst, ff_hot, 1.65 V); output_saturation_margin, out of reach; crossings table in design note 27
