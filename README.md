@@ -39,7 +39,7 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 4b9c42c. That run took 79 min 45 s on 8 cores and failed on one row: function_corners gave no figure at ff_hot_1v71, because the gain-2 level still moved by 0.258 mV in its window 1 us after its step, against the bench's 0.25 mV. The function bench now holds each gain-2 and gain-4 level for 1.6 us, and its two rows come from `signoff sim` of that bench at the four corners on commit 0e0e0e0. A whole CI run of this commit has not been made. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation and class-AB rows run on the schematic in their own configuration. The worst corner crossings, from `make crossings`, are in the datasheet, section 4.1.
+The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 4b9c42c. That run took 79 min 45 s on 8 cores and failed on one row: function_corners gave no figure at ff_hot_1v71, because the gain-2 level still moved by 0.258 mV in its window 1 us after its step, against the bench's 0.25 mV. The function bench now holds each gain-2 and gain-4 level for 1.6 us, and its two rows come from `signoff sim` of that bench at the four corners on commit c29781c, whose circuit and other benches are those of 4b9c42c. A whole CI run of this commit has not been made. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation and class-AB rows run on the schematic in their own configuration. The worst corner crossings, from `make crossings`, are in the datasheet, section 4.1.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -53,8 +53,8 @@ The table below gives the worst figure of every row over the four corners (tt: 1
 | gm loop phase margin | at least 45 deg | 57.9 deg | ff_hot, 0.9 V | met |
 | loop-gain phase margin at gains 2 and 4 | at least 45 deg | 55.4 deg | ff_hot, gain 2 | met |
 | start-up after a 1 us supply ramp | at most 5 us | 3.40 us | ss_cold | met |
-| function at tt, gains 1, 2 and 4 | at most 10 mV | FNTT | tt | met |
-| function at every corner | at most 10 mV | FNWORST | FNWHERE | met |
+| function at tt, gains 1, 2 and 4 | at most 10 mV | 2.58 mV | tt | met |
+| function at every corner | at most 10 mV | 9.34 mV | ff_hot_1v71, gain 4 at 1.5 V (tt 2.58, ss_cold 1.92, ff_hot 5.02) | met |
 | model settling agreement | at most 15 % | 14.5 % | ff_hot (tt 10.1, ss_cold 9.1, ff_hot_1v71 11.9) | met |
 | logic bench failures | 0 | 0 | Icarus | met |
 | setup slack, 5 % derate | at least 0 ns | 12.00 ns | slow, 1.60 V 100 C | met |
@@ -79,7 +79,7 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 | r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.28 to 1.59 pF |
 | r2r_gmloop | 20054 um2 | 2925 fF | replica dV, 25 to 45 mV | 29.1 to 38.8 mV |
 
-In that CI run r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, r2r_saturation SIGNOFF OPEN on its two out-of-reach rows, and r2r_driver SIGNOFF FAIL on the function row above. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the two out-of-reach rows and three cases of the corner crossings (`make crossings`, outside CI), and the test command prints that list.
+In that CI run r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, r2r_saturation SIGNOFF OPEN on its two out-of-reach rows, and r2r_driver SIGNOFF FAIL on the function row above. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the two out-of-reach rows and two cases of the corner crossings (`make crossings`, outside CI), and the test command prints that list.
 
 The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 4b9c42c:
 
