@@ -663,6 +663,14 @@ set y_vrv  [yc vbias_r]
 set y_xsa  [vry degen -1]
 set y_ibias 56.5
 
+# source, drain and gate net of each kind of pair unit, and whether its
+# source is tied to the well ring beside it
+array set pair_nets {
+    a {xsa vctl_n vgate 0}
+    b {xs  vss    vrv   1}
+    d {xs  xs     xs    1}
+}
+
 for {set k 0} {$k < 8} {incr k} {
     set u pair_$k
     set ys [yrel $u -1.2]
@@ -670,29 +678,15 @@ for {set k 0} {$k < 8} {incr k} {
     set sources [strips $u {0 2 4}]
     set drains [strips $u {1 3}]
     gatebar $u $u
-    switch [lindex $pair_kind $k] {
-        a {
-            m2bar $ys $sources
-            m2bar $yd $drains $px(vctl_n)
-            cut 2 $px(xsa) $ys
-            cut 2 $px(vctl_n) $yd
-            gatetap $u $px(vgate) 3
-        }
-        b {
-            m2bar $ys [concat $sources [ring $u -2] [ring $u 2]]
-            m2bar $yd $drains $px(vss)
-            cut 2 $px(xs) $ys
-            cut 2 $px(vss) $yd
-            gatetap $u $px(vrv) 3
-        }
-        d {
-            m2bar $ys [concat $sources [ring $u -2] [ring $u 2]]
-            m2bar $yd $drains $px(xs)
-            cut 2 $px(xs) $ys
-            cut 2 $px(xs) $yd
-            gatetap $u $px(xs) 3
-        }
+    lassign $pair_nets([lindex $pair_kind $k]) source drain gate tied
+    if {$tied} {
+        lappend sources [ring $u -2] [ring $u 2]
     }
+    m2bar $ys $sources
+    m2bar $yd $drains $px($drain)
+    cut 2 $px($source) $ys
+    cut 2 $px($drain) $yd
+    gatetap $u $px($gate) 3
 }
 
 # The stacked units' ring sides stop short of each shared corner, so m1
