@@ -95,12 +95,15 @@ proc fet {name model x y w l nf args} {
     set gateoff($name) [expr {[string match pfet* $model] ? 0.32 : 0.275}]
 }
 
-proc res {name x y l nx args} {
+# resistor array, turned (1) or upright (0)
+proc resistor {name x y turn l nx args} {
     global length units
-    place $name sky130_fd_pr__res_high_po_1p41 $x $y 1 l $l nx $nx {*}$args
+    place $name sky130_fd_pr__res_high_po_1p41 $x $y $turn l $l nx $nx {*}$args
     set length($name) $l
     set units($name) $nx
 }
+
+proc res {name x y l nx args} { resistor $name $x $y 1 $l $nx {*}$args }
 
 # strip (source or drain contact) i of a transistor
 proc sx {name i} {
@@ -170,12 +173,7 @@ proc rx {name side} {
 }
 
 # upright resistor: unit k's axis, and its contacts (side -1 bottom, 1 top)
-proc vres {name x y l nx args} {
-    global length units
-    place $name sky130_fd_pr__res_high_po_1p41 $x $y 0 l $l nx $nx {*}$args
-    set length($name) $l
-    set units($name) $nx
-}
+proc vres {name x y l nx args} { resistor $name $x $y 0 $l $nx {*}$args }
 
 proc vrx {name k} {
     global cx units
