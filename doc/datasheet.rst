@@ -105,7 +105,7 @@ Unless a row says otherwise, the driver runs at gain 1 with inp fed through 1 kO
 4.1 Corner crossings
 --------------------
 
-The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 3f89918. Every other row's crossings lie within the columns above or, for the function rows, within the 9.34 mV of the four corners (8.60 mV at ff, 1.71 V, 105 C, low R and C, from commit 336f058), except the model agreement, which has no figure at ss_rclow_hot. The mismatch samples were drawn at three of the four crossings. At 1.65 V with low resistors and capacitors on 1.71 V the phase margin at gain 1 is below the specification's 55 deg, an open item.
+The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 3f89918. Every other row's crossings lie within the columns above or, for the function rows, within the 9.34 mV of the four corners (8.60 mV at ff, 1.71 V, 105 C, low R and C, from commit 336f058), except the model agreement, which has no figure at ss_rclow_hot. At 1.65 V with low resistors and capacitors on 1.71 V the phase margin at gain 1 is below the specification's 55 deg, an open item.
 
 .. list-table::
    :header-rows: 1

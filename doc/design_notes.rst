@@ -236,7 +236,7 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
 27. Corner crossings
 ====================
 
-``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing. It comes from the ``make crossings`` run on commit 3f89918 with the benches of this note, and from a second run on commit 336f058 for the function and model benches, which the first left without figures (note 49); that second run was stopped before its mismatch samples and two model corners ended. The mismatch samples at ss_rclow_cold and ss_rclow_hot come from ``signoff sim`` of the gm sweep with 30 samples there on commit 4747e0b, whose circuit is that of 3f89918; at ff_rchigh_cold that run had not ended when this note was written. The cells still left are marked not run. The saturation rows come from ``signoff sim`` of the saturation configuration and the class-AB load bench on the same cells.
+``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing. It comes from the ``make crossings`` run on commit 3f89918 with the benches of this note, and from a second run on commit 336f058 for the function and model benches, which the first left without figures (note 49); that second run was stopped before its mismatch samples and two model corners ended. The mismatch samples at the other three crossings come from ``signoff sim`` of the gm sweep with 30 samples there on commit 4747e0b, whose circuit is that of 3f89918. The cells still left are marked not run. The saturation rows come from ``signoff sim`` of the saturation configuration and the class-AB load bench on the same cells.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,7 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 8.81
      - 9.58
      - 9.03
-     - not run
+     - 5.67
    * - gm variation at gains 2 and 4, % (at most 10)
      - 3.62
      - 3.19
