@@ -9,13 +9,16 @@ import sys
 from pathlib import Path
 
 SIZES = {
-    'fb1': ('nfet_01v8_lvt', 12, 6, 0.15, 'pfet_01v8_lvt', 48, 16, 0.35),
+    'fb1': ('nfet_01v8_lvt', 14, 7, 0.15, 'pfet_01v8_lvt', 168, 56, 0.35),
+    'fb1_inner': ('pfet_01v8_lvt', 120, 40, 0.35),
+    'fb1_shunt': ('nfet_01v8', 1, 1, 0.15),
     'fb2': ('nfet_01v8_lvt', 12, 6, 0.15, 'pfet_01v8_lvt', 24, 8, 0.35),
     'fb4': ('nfet_01v8', 4, 1, 0.15, 'pfet_01v8', 1, 1, 0.15),
     'sn1': ('nfet_01v8_lvt', 2, 1, 0.15, 'pfet_01v8_lvt', 12, 4, 0.35),
     'sn2': ('nfet_01v8_lvt', 4, 1, 0.15, 'pfet_01v8_lvt', 8, 4, 0.35),
     'sn4': ('nfet_01v8', 1, 1, 0.15, 'pfet_01v8', 1, 1, 0.15),
     'drv': ('nfet_01v8', 0.65, 1, 0.15, 'pfet_01v8', 1.3, 1, 0.15),
+    'drv0': ('nfet_01v8', 4, 2, 0.15, 'pfet_01v8', 8, 4, 0.15),
     'foot_drv': ('nfet_01v8', 2.6, 1, 0.15, 'pfet_01v8', 2.6, 1, 0.15),
     'fb_foot': ('nfet_01v8', 100, 10, 0.15),
     'sn_foot': ('nfet_01v8', 10, 2, 0.15),
@@ -24,7 +27,8 @@ SIZES = {
 NOTES = {
     'drv': [
         'sel*_bar drives the PMOS gates, sel*_buf the NMOS gates',
-        '0.65/1.3 um settles the 0.2 pF gain 1 gate load in under 1 ns at ss',
+        '0.65/1.3 um settles a 0.2 pF gate load in under 1 ns at ss. sel0_bar',
+        'drives about 1 pF of gain 1 switch, so its inverter is six times wider.',
     ],
     'string': [
         'Each 5 kOhm unit is two 2.5 kOhm segments for common-centroid placement.',
@@ -38,6 +42,10 @@ NOTES = {
         'gain 1',
         'LVT on both sides because standard-Vt devices leave a mid-rail gap at',
         'ss 1.71 V -40 C (2.4 kOhm even at 40/80 um). Under 400 Ohm at every corner.',
+        'The PMOS side is a T with its middle shunted to vss at gains 2 and 4,',
+        'because a lone LVT PMOS with its gate 0.21 V above out at 1.5 V leaks',
+        'about 90 nA into vinn at ff, 1.71 V, 105 C. The T leaves under 10 pA, and',
+        '168 + 120 um in series keep the time constant from out to vinn.',
     ],
     'fb2': [
         'gain 2',
@@ -107,8 +115,9 @@ for line in NOTES.get("drv", []):
     o("* " + line)
 n, wn, nfn, ln, p, wp, nfp, lp = SIZES["drv"]
 for sel in ("sel0", "sel1", "sel2"):
-    o(mos(f"xinv_{sel}_n", f"{sel}_bar", sel, "vss", "vss", n, wn, nfn, ln))
-    o(mos(f"xinv_{sel}_p", f"{sel}_bar", sel, "vdd", "vdd", p, wp, nfp, lp))
+    n0, wn0, nfn0, ln0, p0, wp0, nfp0, lp0 = SIZES["drv0" if sel == "sel0" else "drv"]
+    o(mos(f"xinv_{sel}_n", f"{sel}_bar", sel, "vss", "vss", n0, wn0, nfn0, ln0))
+    o(mos(f"xinv_{sel}_p", f"{sel}_bar", sel, "vdd", "vdd", p0, wp0, nfp0, lp0))
     o(mos(f"xbuf_{sel}_n", f"{sel}_buf", f"{sel}_bar", "vss", "vss", n, wn, nfn, ln))
     o(mos(f"xbuf_{sel}_p", f"{sel}_buf", f"{sel}_bar", "vdd", "vdd", p, wp, nfp, lp))
     o("")
@@ -134,7 +143,14 @@ def switches(heading, common, table):
         for line in NOTES.get(key, []):
             o("* " + line)
         o(mos(f"x{key}_n", common, f"{sel}_buf", node, "vss", n, wn, nfn, ln))
-        o(mos(f"x{key}_p", common, f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+        if f"{key}_inner" in SIZES:
+            inner, wi, nfi, li = SIZES[f"{key}_inner"]
+            shunt, ws, nfs, ls = SIZES[f"{key}_shunt"]
+            o(mos(f"x{key}_p", f"{key}_mid", f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
+            o(mos(f"x{key}_pi", common, f"{sel}_bar", f"{key}_mid", "vdd", inner, wi, nfi, li))
+            o(mos(f"x{key}_sh", f"{key}_mid", f"{sel}_bar", "vss", "vss", shunt, ws, nfs, ls))
+        else:
+            o(mos(f"x{key}_p", common, f"{sel}_bar", node, "vdd", p, wp, nfp, lp))
         o("")
 
 

@@ -7,9 +7,10 @@
 * ------------------------------------------------------------ select drivers
 
 * sel*_bar drives the PMOS gates, sel*_buf the NMOS gates
-* 0.65/1.3 um settles the 0.2 pF gain 1 gate load in under 1 ns at ss
-xinv_sel0_n  sel0_bar       sel0      vss            vss  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
-xinv_sel0_p  sel0_bar       sel0      vdd            vdd  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18  ps=3.18
+* 0.65/1.3 um settles a 0.2 pF gate load in under 1 ns at ss. sel0_bar
+* drives about 1 pF of gain 1 switch, so its inverter is six times wider.
+xinv_sel0_n  sel0_bar       sel0      vss            vss  sky130_fd_pr__nfet_01v8      w=4    l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58  ps=9.16
+xinv_sel0_p  sel0_bar       sel0      vdd            vdd  sky130_fd_pr__pfet_01v8      w=8    l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16  ps=13.74
 xbuf_sel0_n  sel0_buf       sel0_bar  vss            vss  sky130_fd_pr__nfet_01v8      w=0.65 l=0.15 nf=1  ad=0.1885 as=0.1885 pd=1.88  ps=1.88
 xbuf_sel0_p  sel0_buf       sel0_bar  vdd            vdd  sky130_fd_pr__pfet_01v8      w=1.3  l=0.15 nf=1  ad=0.377  as=0.377  pd=3.18  ps=3.18
 
@@ -42,8 +43,14 @@ xrfb8        out            fb_7           vss  sky130_fd_pr__res_high_po  w=2.8
 * gain 1
 * LVT on both sides because standard-Vt devices leave a mid-rail gap at
 * ss 1.71 V -40 C (2.4 kOhm even at 40/80 um). Under 400 Ohm at every corner.
-xfb1_n       vinn           sel0_buf  out            vss  sky130_fd_pr__nfet_01v8_lvt  w=12   l=0.15 nf=6  ad=1.74   as=2.32   pd=13.74 ps=18.32
-xfb1_p       vinn           sel0_bar  out            vdd  sky130_fd_pr__pfet_01v8_lvt  w=48   l=0.35 nf=16 ad=6.96   as=7.83   pd=52.64 ps=59.22
+* The PMOS side is a T with its middle shunted to vss at gains 2 and 4,
+* because a lone LVT PMOS with its gate 0.21 V above out at 1.5 V leaks
+* about 90 nA into vinn at ff, 1.71 V, 105 C. The T leaves under 10 pA, and
+* 168 + 120 um in series keep the time constant from out to vinn.
+xfb1_n       vinn           sel0_buf  out            vss  sky130_fd_pr__nfet_01v8_lvt  w=14   l=0.15 nf=7  ad=2.32   as=2.32   pd=18.32 ps=18.32
+xfb1_p       fb1_mid        sel0_bar  out            vdd  sky130_fd_pr__pfet_01v8_lvt  w=168  l=0.35 nf=56 ad=24.36  as=25.23  pd=184.2 ps=190.8
+xfb1_pi      vinn           sel0_bar  fb1_mid        vdd  sky130_fd_pr__pfet_01v8_lvt  w=120  l=0.35 nf=40 ad=17.4   as=18.27  pd=131.6 ps=138.2
+xfb1_sh      fb1_mid        sel0_bar  vss            vss  sky130_fd_pr__nfet_01v8      w=1    l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
 * gain 2
 * LVT because the tap reaches 0.83 V, PMOS at half the gain 1 width
