@@ -19,7 +19,7 @@ export PATH        := $(VENV)/bin:$(PATH)
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl logic-bench flow gates layout layout-png sim test pytest signoff budget crossings model-records python-packages clean
+.PHONY: all rtl logic-bench flow gates layout extract layout-png sim test pytest signoff budget crossings model-records python-packages clean
 
 all: rtl gates
 
@@ -79,6 +79,18 @@ $(LAYOUT)/%.gds: layout/%.tcl
 	cd $(@D) && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { echo "layout: $@ was not written, see $(@D)/$*.log" >&2; exit 1; }
 
+# Extracted netlists that the driver simulates: Magic's extraction, from
+# the block's own configuration, with its parallel fingers merged into one
+# device each, which runs about thirteen times faster with the same figures.
+EXTRACTED := $(BUILD)/extracted
+MERGED    := $(BUILD)/merged
+
+extract: $(DRAWN:%=$(MERGED)/%.spice)
+
+$(MERGED)/%.spice: $(LAYOUT)/%.gds r2r/fingers.py | $(VENV)/ready
+	$(SIGNOFF) extract signoff/$*.toml $* --to $(EXTRACTED)
+	$(PYTHON) -m r2r.fingers $(EXTRACTED)/$*.spice $@
+
 # pictures for the documents, committed
 layout-png: layout
 	for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=$(LAYOUT)/$$cell.gds -rd png=doc/$${cell}_layout.png; done
@@ -88,7 +100,7 @@ layout-png: layout
 # ---------------------------------------------------------------------------
 
 # main job: the whole driver with its logic at the typical corner
-sim: gates layout
+sim: gates extract
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 
 # Python packages that the scripts import, into the virtual environment
@@ -110,7 +122,7 @@ pytest: python-packages
 # which is printed with the runs.
 CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
 
-signoff: rtl gates layout python-packages
+signoff: rtl gates extract python-packages
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
 	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/signoff.$$config.log 2>&1; \
@@ -130,7 +142,7 @@ budget: rtl python-packages
 
 # Corner crossings, outside CI: every per-corner row of the driver on the
 # extracted core, at the crossings of the ranges that CI's corners leave out.
-crossings: rtl gates layout python-packages
+crossings: rtl gates extract python-packages
 	$(SIGNOFF) run benches/crossings.toml
 
 # Long records of the model, outside CI: settling from every start level
@@ -139,7 +151,7 @@ MODEL_CORNER  ?= tt
 MODEL_RECORDS := $(BUILD)/model_records
 MODEL_RUN     := $(MODEL_RECORDS)/spec/model/$(MODEL_CORNER)
 
-model-records: rtl layout python-packages
+model-records: rtl extract python-packages
 	$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNER) --out $(MODEL_RECORDS)
 	$(PYTHON) -m r2r.model_bench --records $(MODEL_RECORDS)/records.csv --folder $(MODEL_RECORDS)/long \
 	    --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice
