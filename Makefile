@@ -117,17 +117,20 @@ python-packages: $(VENV)/ready
 pytest: python-packages
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/ is run whole. Only SIGNOFF PASS is
-# signed off; SIGNOFF OPEN means that every miss is on the pending list,
-# which is printed with the runs.
+# Every configuration in signoff/ is run whole, all of them side by side,
+# so that the short ones fill the cores that the driver's last long runs
+# leave idle. Each may take every core; the machine shares them out. Only
+# SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
+# pending list, which is printed with the runs.
 CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
+JOBS     ?= $(shell nproc)
 
 signoff: rtl gates extract python-packages
 	@mkdir -p $(BUILD)
 	@for config in $(CONFIGS); do \
-	    $(SIGNOFF) run signoff/$$config.toml > $(BUILD)/signoff.$$config.log 2>&1; \
-	    cat $(BUILD)/signoff.$$config.log; \
-	done
+	    $(SIGNOFF) run signoff/$$config.toml -j $(JOBS) > $(BUILD)/signoff.$$config.log 2>&1 & \
+	done; wait
+	@for config in $(CONFIGS); do cat $(BUILD)/signoff.$$config.log; done
 	@echo "pending items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do \
