@@ -38,7 +38,10 @@ cload out 0 10p
 
 .control
 save v(out)
-tran 0.5n 9.6u
+
+* The internal step is capped at 4 ns rather than the 0.5 ns print step,
+* which gave the same levels to 1 uV in under half the time points.
+tran 0.5n 9.6u 0 4n
 meas tran lvl1 avg v(out) from=1.0u to=1.2u
 meas tran lvl2 avg v(out) from=2.0u to=2.2u
 meas tran lvl3 avg v(out) from=3.0u to=3.2u

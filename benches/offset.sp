@@ -25,7 +25,9 @@ cload out 0 10p
 set wr_singlescale
 set wr_vecnames
 save v(out)
-tran 1n 1u
+
+* out is flat from the operating point on, so the step may grow to 20 ns
+tran 1n 1u 0 20n
 wrdata offset.dat v(out)
 .endc
 
