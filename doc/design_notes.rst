@@ -469,7 +469,7 @@ The class-AB load bench holds out at 0.9 V and draws 0.6 mA from it, then pushes
    * - split near 56/44 %, xm15 1.2/0.5 and xm16 4/1
      - 33 to 43 % under 0.8 mA; unity-gain frequency 7.41 MHz and supply rejection 36.6 dB at ff_hot_1v71 and 1.65 V
 
-In strong inversion the off device's floor is (1 - (a/b)(sqrt(r) - 1))^2 of its quiescent current, with a and b the control and output overdrives and r the branch over the control device's quiescent share. A quarter each way needs both control devices near half the branch at about 1.2 times the output overdrives. The pmos stack then leaves under 0.1 V for its feed at ss, 1.71 V, -40 C, and at the 1.71 V rail the control loses the steep turn-down that the unity-gain and supply rejection rows need. The uneven split stays, and the row stands in the pending list. A control that acts on each output gate apart (a minimum selector) is the route, not built.
+In strong inversion the off device's floor is (1 - (a/b)(sqrt(r) - 1))^2 of its quiescent current, with a and b the control and output overdrives and r the branch over the control device's quiescent share. A quarter each way needs both control devices near half the branch at about 1.2 times the output overdrives. The pmos stack then leaves under 0.1 V for its feed at ss, 1.71 V, -40 C, and at the 1.71 V rail the control loses the steep turn-down that the unity-gain and supply rejection rows need. The uneven split stays. All three attempts only moved the split of one floating pair, so the row is listed in the pending list as missed, not as out of reach. A control that acts on each output gate apart (a minimum selector, or an adaptively biased branch) has not been tried.
 
 48. gm loop layout with the steering pair
 =========================================
@@ -479,7 +479,7 @@ The V-to-I of note 40 fitted into the gm loop's box without growing it (20054 um
 49. Benches at the crossings
 ============================
 
-The first ``make crossings`` run on the extracted core gave three benches without figures, none of them a fault of the circuit. The model bench's loop deck met the p tail switch's own loop of note 41 at 0.9 V and now holds the p tail control at AC ground too. Its transistor step held each level for 700 ns, which the settling measure refuses once the settling passes 233 ns, and at ss_rclow_cold the amplifier takes 306 ns; it now holds 1.2 us as the settling bench does. The function bench read its last level, a gain-4 step from 0.2 to 1.5 V whose input crosses both pairs' hand-over, 0.8 us after the step, and at ff_low_hot out still moved by 0.33 mV over the 200 ns window as the gm loop recovered. In a copy of that run with a longer record out settled to 1.4914 V by 7.7 us, 1.1 us after the step, so the last level then held 1.2 us like the levels after a gain change. The CI run of commit 4b9c42c still found the gain-2 level at ff_hot_1v71 moving by 0.258 mV 1 us after its step, so every level at gains 2 and 4 now holds 1.6 us. ``signoff sim`` of the function bench at the four corners on commit c29781c then gives 2.58 mV (tt), 1.92 mV (ss_cold), 5.02 mV (ff_hot) and 9.34 mV (ff_hot_1v71) against 10 mV, each level moving by under 0.07 mV in its window. The worst is the gain-4 level at 1.5 V on 1.71 V, a static error where the output pmos has 0.21 V left and the loop gain falls.
+The first ``make crossings`` run on the extracted core gave three benches without figures, none of them a fault of the circuit. The model bench's loop deck met the p tail switch's own loop of note 41 at 0.9 V and now holds the p tail control at AC ground too. Its transistor step held each level for 700 ns, which the settling measure refuses once the settling passes 233 ns, and at ss_rclow_cold the amplifier takes 306 ns; it now holds 1.2 us as the settling bench does. The function bench read its last level, a gain-4 step from 0.2 to 1.5 V whose input crosses both pairs' hand-over, 0.8 us after the step, and at ff_low_hot out still moved by 0.33 mV over the 200 ns window as the gm loop recovered. In a copy of that run with a longer record out settled to 1.4914 V by 7.7 us, 1.1 us after the step, so the last level then held 1.2 us like the levels after a gain change. The CI run of commit 4b9c42c still found the gain-2 level at ff_hot_1v71 moving by 0.258 mV 1 us after its step, so every level at gains 2 and 4 now holds 1.6 us. ``signoff sim`` of the function bench at the four corners on commit c29781c then gives 2.58 mV (tt), 1.92 mV (ss_cold), 5.02 mV (ff_hot) and 9.34 mV (ff_hot_1v71) against 10 mV, each level moving by under 0.07 mV in its window. The worst is the gain-4 level at 1.5 V on 1.71 V. This note first put it down to the loop gain falling where the output pmos has 0.21 V left, but most of it came from the open gain-1 switch leaking into vinn (note 51).
 
 50. Run time of the sign-off at four corners
 ============================================
