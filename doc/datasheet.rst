@@ -105,7 +105,7 @@ Unless a row says otherwise, the driver runs at gain 1 with inp fed through 1 kO
 4.1 Corner crossings
 --------------------
 
-The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 3f89918. Every other row's crossings lie within the columns above or, for the function rows, within the 9.34 mV of the four corners (8.60 mV at ff, 1.71 V, 105 C, low R and C, from commit 336f058), except the model agreement, which has no figure at ss_rclow_hot. At 1.65 V with low resistors and capacitors on 1.71 V the phase margin at gain 1 is below the specification's 55 deg, an open item.
+The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 1862178. Every other row's crossings lie within the columns above, except the model agreement, which reads 26.3 % at ss, 1.71 V, -40 C with low R and C and has no figure at ss, 1.71 V, 105 C with low R and C. At 1.65 V with low resistors and capacitors on 1.71 V the phase margin at gain 1 is below the specification's 55 deg. Both are open items.
 
 .. list-table::
    :header-rows: 1
@@ -117,23 +117,23 @@ The minimum and maximum columns cover the four sign-off corners. The specified r
      - Where
    * - phase margin at gain 1
      - at least 55 deg
-     - 51.8 deg
+     - 51.5 deg
      - ss, 1.71 V, 105 C, low R and C, 1.65 V
    * - settling to 1 mV, 0.5 V step
      - at most 400 ns
-     - 306 ns
+     - 307 ns
      - ss, 1.71 V, -40 C, low R and C, from 0.15 V
    * - loop-gain phase margin at gains 2 and 4
      - at least 45 deg
-     - 54.3 deg
+     - 54.2 deg
      - ss, 1.71 V, 105 C, low R and C, gain 2
-   * - gm variation, 30 mismatch samples
-     - at most 10 %
-     - 9.58 %
-     - ss, 1.71 V, -40 C, low R and C
+   * - function at every corner
+     - at most 10 mV
+     - 5.02 mV
+     - ff, 1.71 V, 105 C, low R and C, gain 4 at 1.5 V
    * - gm variation at gains 2 and 4
      - at most 10 %
-     - 3.97 %
+     - 4.14 %
      - ff, 1.71 V, -40 C, high R and C, gain 2
 
 5. Typical curves
@@ -146,7 +146,7 @@ The curves are drawn by ``make datasheet`` from the same run records as the tabl
 6. Layout and area
 ==================
 
-The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block from the kit's device generators, and every run of the driver simulates it from its extracted netlist (capacitance only). The bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads.
+The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block from the kit's device generators, and every run of the driver simulates it from its extracted netlist (capacitance only), with the parallel fingers of each transistor merged into one device. The bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads.
 
 .. include:: datasheet_area.rst
 

@@ -236,7 +236,7 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
 27. Corner crossings
 ====================
 
-``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing. It comes from the ``make crossings`` run on commit 3f89918 with the benches of this note, and from a second run on commit 336f058 for the function and model benches, which the first left without figures (note 49); that second run was stopped before its mismatch samples and two model corners ended. The mismatch samples at the other three crossings come from ``signoff sim`` of the gm sweep with 30 samples there on commit 4747e0b, whose circuit is that of 3f89918. The cells still left are marked not run. The saturation rows come from ``signoff sim`` of the saturation configuration and the class-AB load bench on the same cells.
+``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing, from the ``make crossings`` run on commit 1862178 (core extracted, fingers merged, 7 min 33 s and 57.6 CPU-minutes on 8 cores). The project rows of the saturation configuration come from the CI run of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -248,42 +248,42 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - ss_rclow_hot
      - ff_rchigh_cold
    * - gm variation, % (at most 10)
-     - 4.92
-     - 3.62
-     - 4.41
-     - 3.70
+     - 4.93
+     - 3.57
+     - 4.36
+     - 3.74
    * - gm variation, 30 mismatch samples, % (at most 10)
-     - 8.81
-     - 9.58
-     - 9.03
-     - 5.67
+     - 7.57
+     - 7.51
+     - 7.57
+     - 6.87
    * - gm variation at gains 2 and 4, % (at most 10)
-     - 3.62
-     - 3.19
-     - 3.08
-     - 3.97
+     - 3.69
+     - 3.06
+     - 3.02
+     - 4.14
    * - unity-gain bandwidth, MHz (at least 8)
      - 14.4
-     - 19.7
+     - 19.8
      - 14.9
      - 13.2
    * - phase margin at gain 1, deg (at least 55)
-     - 53.7
-     - 52.2
-     - 51.8
-     - 66.5
+     - 53.1
+     - 52.0
+     - 51.5
+     - 66.3
    * - settling, ns (at most 400)
-     - 194
-     - 306
-     - 284
+     - 201
+     - 307
+     - 286
      - 189
    * - input noise, nV/rtHz (at most 30)
-     - 24.3
+     - 24.4
      - 16.3
      - 24.1
      - 18.6
    * - offset sigma, 30 samples, mV (at most 4)
-     - 2.54
+     - 2.90
      - not run
      - not run
      - not run
@@ -293,30 +293,30 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 68.2
      - 69.5
    * - loop-gain phase margin at gains 2 and 4, deg (at least 45)
-     - 54.8
-     - 57.1
-     - 54.3
-     - 60.1
+     - 54.6
+     - 57.0
+     - 54.2
+     - 60.0
    * - start-up, us (at most 5)
      - 2.01
      - 3.36
-     - 2.56
+     - 2.57
      - 2.56
    * - supply rejection at 10 kHz, dB (at least 46)
-     - 54.9
-     - 65.5
-     - 59.6
+     - 55.2
+     - 65.6
+     - 59.4
      - 62.9
    * - function, mV (at most 10)
-     - 8.60
-     - 2.38
-     - 3.62
-     - 1.72
+     - 5.02
+     - 2.40
+     - 3.73
+     - 1.75
    * - model settling agreement, % (at most 15)
-     - 12.8
-     - not run
+     - 9.62
+     - 26.3
      - no figure
-     - not run
+     - 4.87
    * - saturation margin, mV (at least 30, project row)
      - 33.9
      - 50.9
@@ -332,10 +332,15 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 87.3
      - 93.4
      - 92.7
+   * - open gain-1 switch current, nA (at most 2, project row)
+     - 0.56
+     - 0.00
+     - 0.05
+     - 0.00
 
-The offset row is judged at tt in CI, so the crossings run draws its samples at the first crossing only. Three cases stay open and are listed in the pending list. The gain-1 phase margin at 1.65 V falls to 51.8 to 53.7 deg at the three crossings with low resistors and capacitors: the input gm is highest and the Miller capacitors smallest there, while out 60 mV below vdd leaves the output stage weak. In copies of the extracted deck at ss_rclow_hot a 10 % longer R_ref gave 54.0 deg, an xm18 1.5 times as wide 51.7 deg, an xm15 twice as wide 51.0 deg (half as wide 52.6 deg) and an xm16 two thirds as wide 52.5 deg. A 21 % longer R_ref gave 55.9 deg at 13.3 MHz, but its row in the drawn gm loop already spans the block's box, and 14 um more would take the block over its area row. The output pair and class-AB rows miss at every corner (notes 43 and 47). At ss_rclow_hot the model bench gives no figure: the held loop of its step from 0.15 V, with the tails at their 0.15 V currents and the pairs at 0.65 V, crosses at 79 MHz with -69 deg, an unstable loop that the model's fit cannot follow. On the transistors that step settles in 284 ns.
+The offset row is judged at tt in CI, so the crossings run draws its samples at the first crossing only. Three cases of the crossings stay open, and each is listed in the pending list. The gain-1 phase margin at 1.65 V falls to 51.5 to 53.1 deg at the three crossings with low resistors and capacitors: the input gm is highest and the Miller capacitors smallest there, while out 60 mV below vdd leaves the output stage weak. In copies of the extracted deck at ss_rclow_hot on the circuit of commit 3f89918, which gave 51.8 deg there, a 10 % longer R_ref gave 54.0 deg, an xm18 1.5 times as wide 51.7 deg, an xm15 twice as wide 51.0 deg (half as wide 52.6 deg) and an xm16 two thirds as wide 52.5 deg. A 21 % longer R_ref gave 55.9 deg at 13.3 MHz, but its row in the drawn gm loop already spans the block's box, and 14 um more would take the block over its area row. The model's settling agreement at ss_rclow_cold is 26.3 %: from 0.65 V it gives 90.3 ns against the transistors' 71.5 ns falling, and from 0.15 V 259 ns against 307 ns rising. At ss_rclow_hot the model bench gives no figure: the held loop of its step from 0.15 V, with the tails at their 0.15 V currents and the pairs at 0.65 V, is unstable, and the model's fit misses it by 0.43 neper. On the transistors that step settles in 286 ns. The output pair and class-AB rows miss at every corner (notes 43 and 47).
 
-The crossings of the first release are gone from the pending list. The unity-gain frequency at 1.65 V is now 13.2 MHz or more at every crossing (note 46), and the chain source of the replica's dV, now in the saturation list, keeps 30 mV at every corner and crossing (note 39).
+The gm mismatch samples, which reached 9.58 % at ss_rclow_cold on Magic's per-finger netlists, now read 7.57 % worst, a different draw of the same distribution (note 52). The function row at ff_low_hot fell from 8.60 to 5.02 mV with the gain-1 switch of note 51. The unity-gain frequency at 1.65 V is 13.2 MHz or more at every crossing (note 46), and the chain source of the replica's dV, in the saturation list, keeps 30 mV at every corner and crossing (note 39).
 
 28. What extraction moved
 =========================
@@ -485,3 +490,133 @@ The first ``make crossings`` run on the extracted core gave three benches withou
 ============================================
 
 The CI run of commit 4b9c42c (``bash .ci/run`` on a fresh clone with an empty HOME) took 79 min 45 s on 8 cores, against the 30 minutes aimed at, and the driver's configuration took 4638 s of it. The gm sweep dominates: 132 runs (the nominal run and 30 mismatch samples at each of four corners, and the gain-2 and gain-4 runs) of 31 common modes each, on the extracted core. Each common mode solves its operating point afresh by gmin stepping, and at about a third of them the dynamic stepping fails and true gmin stepping follows. One run took about 2 minutes at tt with four others beside it (``signoff sim`` of the gm sweep at tt with two samples), where the gm sweep on the schematic netlists took about 23 s a run. Skipping the direct Newton attempt saved 9 % on a run at ss_rclow_hot with the same figure. A fixed ladder of ten gmin steps failed there and fell back to source stepping and a transient, and a nodeset on the integrator output and the KLU solver saved nothing that the load on the machine did not hide. A DC sweep with continuation cannot give the differential transconductance with the loop closed, and reading it from copies of the input block would measure copies with mismatch of their own. The run time stays open. The function bench's longer levels (note 49 and its 1.6 us levels at gains 2 and 4) add about a fifth to its own run at each corner.
+
+51. Gain-1 switch leaking at gains 2 and 4
+==========================================
+
+At gains 2 and 4 the gain-1 feedback switch is open, with its pmos gate at vdd. With out at 1.5 V on a 1.71 V supply that gate is only 0.21 V above the pmos source, and at 105 C on fast devices the lvt pmos conducts. Its current enters vinn, which has no other DC path than the closed gain-2 or gain-4 switch, and flows into that tap, so out falls by the gain times the current times the tap resistance. Copies of the old switch alone in ngspice at ff, 1.71 V, 105 C, with vinn held at out / 4, passed 88 nA into vinn at 1.5 V, 194 nA at 1.53 V and 3.5 uA at 1.65 V (63 nA at gain 2 and 1.5 V), against 2 pA at tt. It moved the gain-4 level at 1.5 V to 9.34 mV in the function bench at ff_hot_1v71, which note 49 had put down to the loop gain near the rail.
+
+The pmos side of the switch is now a T. A 168/0.35 pmos runs from out to a middle node and a 120/0.35 pmos from there to vinn, and a 1/0.15 nmos driven by sel0_bar pulls the middle to vss whenever the switch is open. The inner pmos then has vinn as its source and vdd on its gate, which leaves it far off. The nmos side stays one lvt device, widened from 12 to 14 um. The same copies give 5 pA at gain 4 and 0.2 pA at gain 2 at 1.5 V. Near 0.2 V of out the nmos side leaks up to 0.56 nA at ff, 105 C, which moves out by about 0.01 mV at gain 4.
+
+The two pmos halves in series need six times the old width to keep the time constant from out to vinn. The table gives that time constant, from the phase at 18 MHz with 2.1 pF on vinn, for the old and the new switch in the same copies. The new one is faster at every corner and level, because the wider out-side half carries the middle node's capacitance, which is shunted at gains 2 and 4. sel0's first inverter went from 0.65/1.3 to 4/8 um for the gate load of about 1 pF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 12 12 12
+
+   * - Corner, old / new, ns
+     - out at 0.15 V
+     - 0.9 V
+     - 1.65 V
+   * - tt
+     - 0.141 / 0.122
+     - 0.308 / 0.271
+     - 0.202 / 0.162
+   * - ss_cold
+     - 0.129 / 0.111
+     - 0.858 / 0.689
+     - 0.202 / 0.163
+   * - ff_hot
+     - 0.155 / 0.134
+     - 0.227 / 0.203
+     - 0.208 / 0.167
+   * - ff_hot_1v71
+     - 0.172 / 0.150
+     - 0.312 / 0.268
+     - 0.206 / 0.166
+
+A new project row in the schematic configuration, gain1_switch_leak, reads the switch's current into vinn at gains 2 and 4 with out at 0.2 and 1.5 V at eight corners, at most 2 nA. In the CI run of commit 1862178 its worst is 0.56 nA (ff_hot and ff_hot_1v71, gain 4, out at 0.2 V), and the function row at ff_hot_1v71 falls from 9.34 to 4.72 mV, close to ff_hot's 4.90 mV. What remains at ff_hot_1v71 is static. An operating point of the schematic at gain 4 with inp at 0.375 V gives out - 4 inp = -4.73 mV, of which -2.93 mV is four times the amplifier's input error (vinn - inp = -0.73 mV, with -0.62 mV of offset at gain 1 and the same input) and -1.79 mV the quarter tap's ratio, 0.12 % high from the foot switch and the string. At tt the amplifier's offset is smaller, and the row reads 2.58 mV.
+
+52. Extracted netlists with merged fingers
+==========================================
+
+Magic writes every finger of a drawn transistor as a device of its own: 1168 in the three core blocks (440, 218 and 479 transistors, with the resistor and capacitor units besides) against 90 instances in their schematics. ngspice's time goes with the device count, and the Newton iteration from zero finds the circuit harder: in the gm sweep of the partial run of note 53, 36 of 124 common modes fell from dynamic to true gmin stepping (6 to 11 a corner). signoff takes a netlist of the project's own for a drawn block (its ``extracted`` key) if it matches the schematic and holds at least half of Magic's capacitance.
+
+``make extract`` takes Magic's extraction of each drawn block (``signoff extract`` on the block's own configuration) and r2r/fingers.py merges the transistors that share all four nets, model, length and finger width into one device, with the widths summed, nf the finger count and the diffusion areas and perimeters summed on the net that each lies on. A dummy with all four terminals on one net is dropped, since it carries and loads nothing. Every capacitor, resistor and capacitor unit passes unchanged, so the netlist holds all of Magic's capacitance. The three blocks keep 12, 14 and 34 transistors.
+
+The risk is in mismatch. The kit draws a threshold offset for each device with sigma over sqrt(W L), so the average of N independent fingers and one device N times as wide have the same distribution, and the merged device is the schematic's own. The kit's corner shift of the threshold has a small width term, which now sees the whole width as in the schematic. Parallel instances that the schematic repeats for their own draws, such as the two replica copies, merge as well, with the same distribution. Because the devices are numbered differently, each netlist gives each sample its own draw. The checks were:
+
+* gm sweep at tt, ``signoff sim`` on commit ef888c3: 2.54482 % merged against 2.54471 % on Magic's netlist, 2.9802 and 3.1323 % against 2.9802 and 3.1322 % at gains 2 and 4, in 49 against 663 CPU-seconds for the three runs.
+* offset sigma at tt and 1.65 V over three seeds of 30 samples, ``signoff sim`` on commit ef888c3: 3.19, 2.33 and 3.21 mV merged against 2.74, 2.60 and 3.31 mV on the schematic; Magic's netlist gave 2.77 mV in the CI run of commit 4b9c42c. The spread is that of a sigma from 30 samples (about 13 %).
+* the worst gm mismatch sample moved from 8.86 to 7.58 % (ff_hot), a different draw for the same reason.
+
+With the merged netlists 2 of 4092 operating points of the gm sweep fall back to true gmin stepping (CI run of commit 1862178). The merged netlists are what every run of the driver now simulates. The gm sweep's mismatch samples stay on them. On the schematic they would cost about 4.4 s a run instead of 9.4 s, about 10 CPU-minutes over the 120 samples, and they would no longer see the drawn blocks.
+
+53. Run time of the sign-off
+============================
+
+CI took 79 min 45 s on 8 cores for commit 4b9c42c (note 50), 82 min for the landing of commit 4952305 and 55 min in the review's run of the same commit. The driver's configuration alone spent about 420 CPU-minutes there. Three changes bring the whole of ``bash .ci/run`` to 9 min 32 s and 59.9 CPU-minutes on 8 cores (CI run of commit 1862178, with an empty HOME on a fresh clone), builds, tests and all five configurations included:
+
+* every run of the driver simulates the merged netlists of note 52;
+* the offset bench lets the step grow to 20 ns once out is flat, and the function bench caps it at 4 ns instead of its 0.5 ns print step, both with the same figures (offset to the sixth digit at tt over three samples, function levels to 1 uV at tt in a copy of its run);
+* ``make signoff`` starts all five configurations side by side, so the short ones fill the cores that the driver's long runs leave idle.
+
+The table gives each bench of the driver's configuration before and after, as runs, CPU-minutes (the sum of the runs' times, one thread each) and the slowest run in minutes. The before figures come from three sources: a ``signoff run`` of the driver's configuration on commit 4952305 with six workers, stopped in the gm sweep's mismatch samples (a); ``signoff sim`` of the startup, supply rejection, distortion, loop-gain and power benches on the same commit with eight workers (b); and finding 31 of the review, read from the run folders of the CI run of that commit (c). The after figures are from the CI run of commit 1862178.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 8 22 22
+
+   * - Bench
+     - Runs
+     - Before: CPU-min, slowest
+     - After: CPU-min, slowest
+   * - gm_sweep
+     - 132
+     - about 239, 6.31 (c; slowest from a)
+     - 20.6, 0.28
+   * - settle
+     - 12
+     - 94.2, 8.98 (a)
+     - 5.8, 0.65
+   * - offset
+     - 90
+     - 72.2, 1.29 (a)
+     - 2.2, 0.04
+   * - model
+     - 4
+     - about 64, about 16 (c)
+     - 9.8, 3.02
+   * - function
+     - 4
+     - 45, 11.7 (c)
+     - 11.2, 3.48
+   * - startup
+     - 4
+     - 14.0, 3.71 (b)
+     - 1.2, 0.35
+   * - gmloop
+     - 12
+     - 7.3, 1.09 (a)
+     - 0.4, 0.06
+   * - noise
+     - 12
+     - 6.6, 1.19 (a)
+     - 0.3, 0.04
+   * - openloop
+     - 12
+     - 5.2, 0.75 (a)
+     - 0.5, 0.08
+   * - loopgain
+     - 8
+     - 4.7, 0.80 (b)
+     - 0.3, 0.05
+   * - power
+     - 3
+     - 3.6, 1.46 (a)
+     - 0.2, 0.08
+   * - psrr
+     - 12
+     - 3.1, 0.44 (b)
+     - 0.2, 0.02
+   * - distortion
+     - 1
+     - 2.8, 2.76 (b)
+     - 0.1, 0.14
+
+The function bench is now the slowest single run. Its routed gates dominate it: in copies of its tt run on the merged netlists, the same deck took 199 s with the kit cells and 20 s with the d_cosim model in their place, at 9903 and 5675 time points. The gates stay, because the function rows judge the routed logic. The other four configurations took under a minute each beside the driver (DRC 22 to 35 s, LVS 5 to 17 s, each block's row 8 to 22 s, the saturation configuration's rows 21 s).
+
+54. Upper replica clamp in the output budget at 1.65 V
+======================================================
+
+At gain 1 the sense switch ties vsense to out, and with out at 1.65 V the upper centre clamp (xq4, note 39) holds the replica centre vc near vdd - 0.3 V. The clamp's current flows from out through the sense switch and xrc into xq4 and on to vss, so the output pmos sources it while it sits in triode. In the saturation bench of the CI run of commit 1862178 (schematic, inp at 1.65 V, no load) the output pmos carries more than the output nmos by that current: 10.2 uA at tt, 14.2 uA at ss_cold, 6.3 uA at ff_hot and 17.2 uA at ff_hot_1v71, against 204, 91, 321 and 118 uA in the pmos. An operating point of the schematic at the same level reads xq4's own current as 10.0, 14.1, 6.1 and 17.0 uA. The clamp works as intended, and with both string feet open at gain 1 this current is the output stage's only DC load at 1.65 V. It is largest where the supply is lowest, which is also where the output pmos has the least headroom (note 46).

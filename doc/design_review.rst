@@ -201,3 +201,43 @@ The released driver was read at a design review (netlists, benches, layout scrip
      - high
      - Exclusions only for devices under 5 % of their mid-rail current or under 0.1 uA, each echoed; the output pair in a row of its own; the saturation configuration at the four corners and the four other crossings; ``make crossings`` runs every per-corner row of the driver on the extracted core (design notes 27 and 43).
      - saturation_margin (30.9 mV worst, ff_hot, 1.65 V); output_saturation_margin, out of reach; crossings table in design note 27
+
+5. Review of the whole-range release
+====================================
+
+The driver as released with the fourth corner was read at a design review (class-AB stage, gm loop with its p tail switch, gain network with its foot switches), and single benches and extra decks were run on the schematic at the four corners and, for the phase margin, on the extracted core at ss, 1.71 V, 105 C with low passives. The table gives each case found, its severity, the fix and the run that covers it. Figures in the last column are from the CI run of commit 1862178 unless the column says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - At gain 4 with out at 1.5 V, at ff, 1.71 V, 105 C, the open gain-1 switch's lvt pmos, its gate only 0.21 V above out, passed about 240 nA from out into vinn and on through the gain-4 switch into the quarter tap: out - 4 inp was -9.3 mV, and -16.8 mV at 1.53 V. The design notes put the error down to the loop gain near the rail.
+     - high
+     - The pmos side of the switch as a T whose middle is pulled to vss at gains 2 and 4, widened to keep its time constant to vinn; the note corrected (design notes 49 and 51).
+     - function_corners (4.72 mV at ff_hot_1v71, 9.34 before); gain1_switch_leak at eight corners (0.56 nA worst, at most 2)
+   * - 30
+     - The gain-1 phase margin at 1.65 V on 1.71 V with low passives is 51.8 to 53.7 deg at three crossings on the extracted core, against 55, and no CI run looks there. The output pmos in triode leaves the output stage's gain near 1, and extraction adds 6.5 deg of lag at gn.
+     - high
+     - Not mended in this release. The crossings stay in the pending list, and the margin is the next change of the circuit.
+     - ``make crossings``, outside CI (design note 27)
+   * - 31
+     - The class-AB off-share row stood as out of reach, but its three attempts only moved the split of one floating pair. A control that acts on each output gate apart (a minimum selector or an adaptively biased branch) was never tried.
+     - medium
+     - The row is listed as missed, not out of reach, with that in its pending reason (design note 47).
+     - classab_off_share at eight corners (96.1 % worst, at most 25), open
+   * - 32
+     - CI took 55 to 82 minutes on 8 cores against the 30 aimed at, mostly in 120 gm mismatch samples on Magic's per-finger netlists at about 1.8 CPU-minutes each, 90 offset transients, twelve settling runs and the function and model benches.
+     - high
+     - Merged fingers in the extracted netlists, step caps in the offset and function benches, configurations side by side (design notes 52 and 53).
+     - ``bash .ci/run``: 9 min 32 s and 59.9 CPU-minutes on 8 cores
+   * - 33
+     - With out at 1.65 V at gain 1 the upper replica clamp draws 6 to 17 uA from out through the sense switch while the output pmos is in triode, and no output budget named it.
+     - low
+     - Named in the output stage's load at 1.65 V (design note 54).
+     - saturation bench at 1.65 V (6.3 to 17.2 uA)

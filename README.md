@@ -2,7 +2,7 @@
 
 r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: a replica of two copies of each input pair device is unbalanced by a centred dV, a degenerated comparator pair (T2, in two halves) takes four times dV across R_ref, and their difference is integrated into the tail current of every pair.
 
-Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog. A self-checking Icarus testbench verifies it, the kit's stock OpenROAD flow places and routes it on sky130hd, and the function bench runs the routed netlist as kit cells. The other benches, which set the gain once at most, run the RTL through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads. A Python model (r2r/model.py) gives gain error, settling and noise from block simulations at each corner, and doc/datasheet.rst is the datasheet.
+Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog. A self-checking Icarus testbench verifies it, the kit's stock OpenROAD flow places and routes it on sky130hd, and the function bench runs the routed netlist as kit cells. The other benches, which set the gain once at most, run the RTL through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist, with each transistor's parallel fingers merged into one device; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads. A Python model (r2r/model.py) gives gain error, settling and noise from block simulations at each corner, and doc/datasheet.rst is the datasheet.
 
 ## 1. Block diagram
 
@@ -39,63 +39,66 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 4b9c42c. That run took 79 min 45 s on 8 cores and failed on one row: function_corners gave no figure at ff_hot_1v71, because the gain-2 level still moved by 0.258 mV in its window 1 us after its step, against the bench's 0.25 mV. The function bench now holds each gain-2 and gain-4 level for 1.6 us, and its two rows come from `signoff sim` of that bench at the four corners on commit c29781c, whose circuit and other benches are those of 4b9c42c. A whole CI run of this commit has not been made. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation and class-AB rows run on the schematic in their own configuration. The worst corner crossings, from `make crossings`, are in the datasheet, section 4.1.
+The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 1862178, which passed in 9 min 32 s and 59.9 CPU-minutes on 8 cores. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The worst corner crossings, from `make crossings`, are in the datasheet, section 4.1.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
-| gm variation over 0.15 to 1.65 V | at most 10 % | 4.98 % | ff_hot (tt 2.55, ss_cold 2.87, ff_hot_1v71 3.01) | met |
-| unity-gain bandwidth, 10 pF | at least 8 MHz | 9.99 MHz | ff_hot_1v71, 1.65 V | met |
-| phase margin at gain 1 | at least 55 deg | 59.3 deg | ff_hot, 1.65 V | met |
-| settling to 1 mV, 0.5 V step | at most 400 ns | 195 ns | ss_cold, from 0.15 V | met |
+| gm variation over 0.15 to 1.65 V | at most 10 % | 4.99 % | ff_hot (tt 2.54, ss_cold 2.79, ff_hot_1v71 3.05) | met |
+| unity-gain bandwidth, 10 pF | at least 8 MHz | 10.0 MHz | ff_hot_1v71, 1.65 V | met |
+| phase margin at gain 1 | at least 55 deg | 59.2 deg | ff_hot, 1.65 V | met |
+| settling to 1 mV, 0.5 V step | at most 400 ns | 194 ns | ss_cold, from 0.15 V | met |
 | input noise at 1 MHz | at most 30 nV/rtHz | 27.3 nV/rtHz | ff_hot_1v71, 1.65 V | met |
-| offset sigma, 30 samples | at most 4 mV | 2.77 mV | tt, 1.65 V | met |
+| offset sigma, 30 samples | at most 4 mV | 3.19 mV | tt, 1.65 V | met |
 | total power | at most 2 mW | 1.51 mW | tt, 0.15 V | met |
 | gm loop phase margin | at least 45 deg | 57.9 deg | ff_hot, 0.9 V | met |
-| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 55.4 deg | ff_hot, gain 2 | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 55.2 deg | ff_hot, gain 2 | met |
 | start-up after a 1 us supply ramp | at most 5 us | 3.40 us | ss_cold | met |
 | function at tt, gains 1, 2 and 4 | at most 10 mV | 2.58 mV | tt | met |
-| function at every corner | at most 10 mV | 9.34 mV | ff_hot_1v71, gain 4 at 1.5 V (tt 2.58, ss_cold 1.92, ff_hot 5.02) | met |
-| model settling agreement | at most 15 % | 14.5 % | ff_hot (tt 10.1, ss_cold 9.1, ff_hot_1v71 11.9) | met |
+| function at every corner | at most 10 mV | 4.90 mV | ff_hot, gain 4 at 1.5 V (tt 2.58, ss_cold 1.93, ff_hot_1v71 4.72) | met |
+| model settling agreement | at most 15 % | 14.6 % | ff_hot (tt 12.6, ss_cold 8.9, ff_hot_1v71 11.8) | met |
 | logic bench failures | 0 | 0 | Icarus | met |
 | setup slack, 5 % derate | at least 0 ns | 12.00 ns | slow, 1.60 V 100 C | met |
 | hold slack, 5 % derate | at least 0 ns | 0.196 ns | fast, 1.95 V -40 C | met |
 | routing and antenna violations | 0 | 0 | | met |
-| gm variation at tt (stretch) | at most 5 % | 2.55 % | tt | met |
+| gm variation at tt (stretch) | at most 5 % | 2.54 % | tt | met |
 | distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -44.4 dBc | tt | missed |
-| gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 8.86 % | ff_hot sample 9 (tt 6.20, ss_cold 5.78, ff_hot_1v71 4.90) | met |
-| gm variation at gains 2 and 4 (project) | at most 10 % | 3.49 % | ff_hot, gain 4 | met |
-| supply rejection at 10 kHz (project) | at least 46 dB | 53.3 dB | ff_hot_1v71, 1.65 V | met |
+| gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.58 % | ff_hot sample 6 (tt 4.81, ss_cold 7.12, ff_hot_1v71 4.89) | met |
+| gm variation at gains 2 and 4 (project) | at most 10 % | 3.54 % | ff_hot, gain 4 | met |
+| supply rejection at 10 kHz (project) | at least 46 dB | 53.6 dB | ff_hot_1v71, 1.65 V | met |
 | smallest Vds - Vdsat, schematic (project) | at least 30 mV | 30.9 mV | ff_hot, 1.65 V | met |
 | output pair Vds - Vdsat, schematic (project) | at least 30 mV | -231 mV | ff_low_hot, 1.65 V | out of reach |
-| off output device under 0.6 mA, schematic (project) | at most 25 % | 96.1 % | ff_hot, sinking | out of reach |
+| off output device under 0.6 mA, schematic (project) | at most 25 % | 96.1 % | ff_hot, sinking | missed |
+| open gain-1 switch current at gains 2 and 4, schematic (project) | at most 2 nA | 0.56 nA | ff_hot, gain 4, out at 0.2 V | met |
 
-The output pair and class-AB rows stand in the pending list as out of reach, each with three recorded attempts (doc/attempts). The quiescent current of the output pair (xm17 at 0.9 V, class-AB load bench, schematic) is 332 uA at tt, 224 uA at ss_cold, 455 uA at ff_hot and 405 uA at ff_hot_1v71. With out at 1.65 V and no load the output nmos keeps 58 % of it at tt, 34 % at ss_cold, 69 % at ff_hot and 24.9 % at ff_hot_1v71 (design notes, section 46).
+The output pair row stands in the pending list as out of reach, with three recorded attempts (doc/attempts). The class-AB row stands there as missed: its three attempts only moved the split of one floating class-AB pair, and a control that acts on each output gate apart has not been tried. The quiescent current of the output pair (xm17 at 0.9 V, saturation bench, schematic) is 332 uA at tt, 224 uA at ss_cold, 455 uA at ff_hot and 405 uA at ff_hot_1v71. With out at 1.65 V and no load the output nmos keeps 58 % of it at tt, 34 % at ss_cold, 69 % at ff_hot and 24.9 % at ff_hot_1v71 (design notes, section 46), and the pmos also sources the 6 to 17 uA that the upper replica clamp draws there (section 54).
+
+The gain-4 level at 1.5 V is the worst function level at every corner. Its error is static: four times the amplifier's input error and the quarter tap's ratio. An earlier release put the 9.34 mV that it read at ff_hot_1v71 down to the loop gain near the rail, but it came from the open gain-1 switch leaking into vinn. That switch is now a T whose middle is pulled to vss at gains 2 and 4 (design notes, section 51).
 
 The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's KLayout deck) and LVS, and each has one row on the block alone:
 
 | Block | Area | Wiring capacitance | Row | Worst |
 |-------|------|--------------------|-----|-------|
 | r2r_input | 25438 um2 | 3811 fF | vinn capacitance, at most 2.5 pF | 2.18 pF, ss_cold, 1.65 V |
-| r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.28 to 1.59 pF |
+| r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.24 to 1.59 pF |
 | r2r_gmloop | 20054 um2 | 2925 fF | replica dV, 25 to 45 mV | 29.1 to 38.8 mV |
 
-In that CI run r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, r2r_saturation SIGNOFF OPEN on its two out-of-reach rows, and r2r_driver SIGNOFF FAIL on the function row above. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the two out-of-reach rows and two cases of the corner crossings (`make crossings`, outside CI), and the test command prints that list.
+In that CI run r2r_driver, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, two cases of the corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
 
-The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 4b9c42c:
+The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 1862178:
 
 | Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors | ff_hot_1v71 model / transistors |
 |--------|----------|----------|----------|----------|
-| gain error at gain 1 | -0.003 / 0.017 % | -0.003 / 0.017 % | -0.004 / 0.021 % | -0.007 / 0.022 % |
-| gain error at gain 2 | -0.045 / -0.025 % | -0.040 / -0.018 % | -0.063 / -0.043 % | -0.057 / -0.034 % |
-| gain error at gain 4 | -0.135 / -0.127 % | -0.113 / -0.108 % | -0.175 / -0.119 % | -0.155 / -0.100 % |
-| input noise at 1 MHz | 20.07 / 19.89 nV/rtHz | 17.95 / 17.94 nV/rtHz | 22.84 / 22.60 nV/rtHz | 26.38 / 26.23 nV/rtHz |
-| slowest settling from 0.15 / 0.65 / 1.15 V | 134.6 / 166.1, 81.9 / 85.4, 76.1 / 90.5 ns | 193.9 / 194.8, 113.0 / 121.4, 111.3 / 122.4 ns | 145.7 / 169.5, 67.8 / 65.7, 80.3 / 81.0 ns | 181.5 / 162.2, 121.6 / 110.4, 105.4 / 111.6 ns |
+| gain error at gain 1 | -0.003 / 0.017 % | -0.003 / 0.016 % | -0.004 / 0.022 % | -0.007 / 0.024 % |
+| gain error at gain 2 | -0.045 / -0.025 % | -0.040 / -0.019 % | -0.063 / -0.043 % | -0.057 / -0.033 % |
+| gain error at gain 4 | -0.135 / -0.127 % | -0.113 / -0.108 % | -0.175 / -0.121 % | -0.154 / -0.101 % |
+| input noise at 1 MHz | 20.05 / 19.88 nV/rtHz | 17.93 / 17.92 nV/rtHz | 22.83 / 22.59 nV/rtHz | 26.37 / 26.22 nV/rtHz |
+| slowest settling from 0.15 / 0.65 / 1.15 V | 158.4 / 181.3, 90.7 / 85.4, 88.6 / 90.5 ns | 193.4 / 194.4, 113.1 / 121.5, 111.4 / 122.3 ns | 164.4 / 180.6, 75.5 / 65.9, 80.4 / 81.1 ns | 181.9 / 162.8, 122.0 / 110.9, 114.8 / 112.3 ns |
 
 The datasheet (doc/datasheet.rst) gives every figure with its minimum, typical and maximum, and the model's long records (settling from every start level, output error over the range) are in doc/model_records.rst.
 
 ## 4. Layout
 
-Each core block is drawn by one Magic Tcl script in layout/ from the kit's device generators, which places and wires its own units; `make layout` builds them into build/layout. The input block holds the nmos and pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, and the tails interdigitated beside them. The pictures are doc/r2r_input_layout.png, doc/r2r_classab_layout.png and doc/r2r_gmloop_layout.png (`make layout-png`).
+Each core block is drawn by one Magic Tcl script in layout/ from the kit's device generators, which places and wires its own units; `make layout` builds them into build/layout. The input block holds the nmos and pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, and the tails interdigitated beside them. The pictures are doc/r2r_input_layout.png, doc/r2r_classab_layout.png and doc/r2r_gmloop_layout.png (`make layout-png`). `make extract` takes Magic's extraction of each block from its own configuration (`signoff extract`) and merges the parallel fingers of each transistor into one device, with the widths summed, into build/merged. Those netlists, which keep all of Magic's wiring capacitance, are what every run of the driver simulates (design notes, section 52).
 
 ## 5. Commands
 
@@ -124,7 +127,7 @@ Longer records run outside CI: `make model-records` (the model's settling from e
 | rtl/      | r2r_ctrl and its d_cosim shell |
 | flow/     | OpenROAD flow settings, constraints and run script of r2r_ctrl |
 | benches/  | one ngspice deck a bench, the model's block decks (benches/model), the Icarus testbench of r2r_ctrl and the corner-crossings configuration |
-| r2r/      | measurement code that turns bench records into figures, the model and its bench, the gate netlister, the flow figures, the datasheet script and the mismatch budget |
+| r2r/      | measurement code that turns bench records into figures, the model and its bench, the gate netlister, the flow figures, the datasheet script, the mismatch budget and the finger merge of extracted netlists |
 | tests/    | tests of the Python code with their small inputs (tests/cases), and the planted faults |
 | signoff/  | sign-off configurations (the driver, the saturation bench and each drawn block), locked limits and the pending list |
 | doc/      | datasheet with its curves and generated tables, design review, design notes, the model's long records and layout pictures |
