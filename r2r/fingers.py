@@ -13,7 +13,6 @@
 import argparse
 import re
 import sys
-from collections import OrderedDict
 from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
@@ -43,7 +42,7 @@ def parameters(words, line):
 
 def merge(text):
     """The netlist text with each group of parallel fingers as one device."""
-    lines, groups, kept, count = [], OrderedDict(), 0, 0
+    lines, groups, count = [], {}, 0
 
     for line in text.split("\n"):
         words = line.split()
@@ -68,7 +67,6 @@ def merge(text):
             groups[key] = {"name": words[0], "drain": drain, "source": source, "w": 0.0, "nf": 0,
                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "l": values["l"]}
             lines.append(key)
-            kept += 1
         group = groups[key]
         group["w"] += values["w"]
         group["nf"] += int(round(fingers))
@@ -93,7 +91,7 @@ def merge(text):
         out.append(f"{group['name']} {group['drain']} {gate} {group['source']} {body} {model} "
                    f"w={group['w']:.6g} l={group['l']:.6g} nf={group['nf']} "
                    f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}")
-    return "\n".join(out), count, kept
+    return "\n".join(out), count, len(groups)
 
 
 def main(argv=None):
