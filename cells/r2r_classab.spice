@@ -64,9 +64,14 @@ xm16  gn  vabp gp gp  sky130_fd_pr__pfet_01v8_lvt w=192 l=0.5 nf=48 ad=27.84 as=
 xm17  out gp  vdd vdd sky130_fd_pr__pfet_01v8_lvt w=144 l=0.6 nf=36 ad=20.88 as=22.04 pd=154.4 ps=163
 xm18  out gn  vss vss sky130_fd_pr__nfet_01v8_lvt w=57.6 l=0.35 nf=36 ad=8.352 as=8.816 pd=68.04 ps=71.82
 
-* cascoded miller capacitors, 1.3 pF each
-* sized with G0 near 300 uS for the same unity-gain frequency
-xcc1  dna  out sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
-xcc2  dpa  out sky130_fd_pr__cap_mim_m3_1 w=25.7 l=25.7
+* cascoded miller capacitors, 1.54 pF each
+* First sized at 1.3 pF, G0 near 300 uS, for the unity-gain frequency.
+* Grown by a sixth for the gain-1 phase margin at 1.65 V on 1.71 V with low
+* passives, where the input gm is highest and the output pmos in triode
+* leaves the output stage weak: 57.3 deg there against 51.5, while the
+* least unity-gain frequency, ff, 1.71 V, high passives, falls from 10.0 to
+* 8.85 MHz. 27 um wide to fit the block's width, 28.2 um tall.
+xcc1  dna  out sky130_fd_pr__cap_mim_m3_1 w=27.0 l=28.2
+xcc2  dpa  out sky130_fd_pr__cap_mim_m3_1 w=27.0 l=28.2
 
 .ends r2r_classab

@@ -180,26 +180,35 @@ set row2      63.22
 set row3      52.0
 set row4      43.2
 set row5      36.4
-set cap_y     16.55
-set cap1_x    17.8
-set cap2_x    46.76
+set cap_w     27.0
+set cap_l     28.2
+set cap1_x    18.2
+set cap2_x    48.23
+# The plates' metal3 tops out at 29.6, 1.45 um under the ends of the dna
+# and dpa trunks; the capacitors grow downwards from there, and the out bar
+# lies 3.5 um under their metal3.
+set cap_y     [expr {29.6 - $cap_l / 2 - 0.2}]
+set bar_y     [expr {$cap_y - $cap_l / 2 - 0.2 - 3.5}]
 
 # ---------------------------------------------------------------- miller caps
 
 # Both capacitors keep the generator orientation, so the bottom plate tap
 # (metal4 strip on the right, out) and the top plate tap sit at the same
-# place in each. No metal3 of this cell comes within 1.34 um of a MIM
-# (capm.11), so out reaches the plates on metal4 and the dna and dpa
-# trunks stop 1.45 um above them.
-foreach {name cx net} [list xcc1 $cap1_x dna xcc2 $cap2_x dpa] {
-    place $name cap_mim_m3_1 $cx $cap_y w 25.7 l 25.7
-    rect m4 [expr {$cx + 13.0}] 0.4 [expr {$cx + 14.0}] [expr {$cap_y - 12.0}]
-    rect via3 [expr {$cx + 13.2}] 0.6 [expr {$cx + 13.8}] 1.4
-    set top_x($net) [expr {$cx + 8}]
-    rect m4 [expr {$cx + 7.2}] 28.5 [expr {$cx + 8.8}] 31.7
-    rect via3 [expr {$cx + 7.8}] 31.15 [expr {$cx + 8.2}] 31.55
+# place in each. The generated cell's metal3 is centred on cx, 0.93 um
+# wider each side than half the plate. No metal3 of this cell comes within
+# 1.34 um of a MIM (capm.11): cap1 clears the out trunk on its left and cap2
+# clears cap1's metal3. out reaches the plates on metal4, and the dna and
+# dpa trunks stop above them at the same x as before the plates grew.
+set half [expr {$cap_w / 2 + 0.93}]
+foreach {name cx net tap} [list xcc1 $cap1_x dna 25.8 xcc2 $cap2_x dpa 54.76] {
+    place $name cap_mim_m3_1 $cx $cap_y w $cap_w l $cap_l
+    rect m4 [expr {$cx + $half - 0.78}] [expr {$bar_y + 0.4}] [expr {$cx + $half + 0.22}] [expr {$cap_y - $cap_l / 2 + 0.85}]
+    rect via3 [expr {$cx + $half - 0.58}] [expr {$bar_y + 0.6}] [expr {$cx + $half + 0.02}] [expr {$bar_y + 1.4}]
+    set top_x($net) $tap
+    rect m4 [expr {$tap - 0.8}] 28.5 [expr {$tap + 0.8}] 31.7
+    rect via3 [expr {$tap - 0.2}] 31.15 [expr {$tap + 0.2}] 31.55
 }
-rect m3 1.0 0 [expr {$cap2_x + 14.2}] 2.0
+rect m3 1.0 $bar_y [expr {$cap2_x + $half + 0.42}] [expr {$bar_y + 2.0}]
 
 # ---------------------------------------------------------------- rails and wells
 
@@ -305,7 +314,7 @@ gateline bottom_mirror bl
 
 # ---------------------------------------------------------------- trunks
 
-trunk 1.8   1.6 {xm17,out xm18,out} 0
+trunk 1.8   1.6 {xm17,out xm18,out} $bar_y
 trunk 6.0   0.6 {xm16,gn bottom_cascode,gn xm18,gn}
 trunk 8.0   0.6 {xm17,gp cascode,gp xm16,gp}
 trunk 37.0  0.6 {mirror,dnb cascode,dnb}
@@ -333,7 +342,7 @@ port_label dna  m3 $top_x(dna) 58.2
 port_label dnb  m3 37.0 66.9
 port_label dpa  m3 $top_x(dpa) 39.6
 port_label dpb  m3 52.0 39.6
-port_label out  m3 30.0 1.0
+port_label out  m3 30.0 [expr {$bar_y + 1.0}]
 port_label vcp  m2 {*}$vcp_pin
 port_label vcn  m2 {*}$vcn_pin
 port_label vabn m2 {*}$vabn_pin
