@@ -122,7 +122,7 @@ pytest: python-packages
 # leave idle. Each may take every core; the machine shares them out. Only
 # SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 # pending list, which is printed with the runs.
-CONFIGS  := r2r_driver r2r_saturation r2r_input r2r_classab r2r_gmloop
+CONFIGS  := r2r_driver r2r_saturation r2r_crossings r2r_input r2r_classab r2r_gmloop
 JOBS     ?= $(shell nproc)
 
 signoff: rtl gates extract python-packages
