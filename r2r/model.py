@@ -99,17 +99,20 @@ def exponential(matrix):
     return result
 
 
-def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=1e-6, dt=20e-12):
+def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=1e-6, dt=20e-12, offset=0.0):
     """Follower output after an input step at t = 0.
 
     The first stage integrates the error at gain_bandwidth(t), clipped to the
     slew rate, and the non-dominant poles and zero of the fitted loop follow
     it. Until the gm loop moves the tails, the loop is the held one (tails at
-    the start level's currents); as the tail controls recover by the share
-    y(t), the integrator gain goes over to the running loop's:
+    the start level's currents), whose output sits off the settled one by
+    offset in the step's direction; as the tail controls recover by the
+    share y(t), the integrator gain goes over to the running loop's and the
+    offset fades:
 
         dx/dt = clip(w_held (1 + (w_run / w_held - 1) y(t)) e, -SR, SR)
         e = step - v_out
+        out = v_out + offset (1 - y(t))
     """
     if slew_rate <= 0:
         raise ModelError("slew rate must be positive")
@@ -142,7 +145,7 @@ def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=
         rate = min(max(rate, -slew), slew)
         state = transition @ state + drive * rate
         output[k] = v_out
-    return time, step * output
+    return time, step * output + offset * (1 - share)
 
 
 def settling_time(time, output, step, band=1e-3):

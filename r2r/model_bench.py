@@ -99,7 +99,7 @@ def loop_gain(folder):
 
 # ---------------------------------------------------------------- parameters
 
-OPERATING = ("v(vgate)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.dna)", "v(xdut.dnb)",
+OPERATING = ("v(vgate)", "v(out)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.dna)", "v(xdut.dnb)",
              "v(xdut.dpa)", "v(xdut.dpb)", "v(xdut.rna)", "v(xdut.rnb)", "v(xdut.rpa)",
              "v(xdut.rpb)", "v(xdut.va)", "v(xdut.vb)", "i(vinj)")
 
@@ -114,13 +114,17 @@ def running_loop(runner, level):
 
 
 def step_parameters(runner, loops, start, stop):
-    """Held loop, slew rate and gm loop recovery of one step."""
+    """Held loop, its output offset, slew rate and gm loop recovery of one step."""
     begin, _, _ = loops[start]
     end, _, _ = loops[stop]
     tag = f"{start}_{stop}"
 
-    folder = runner.run(f"held_{tag}", "model/loop.sp", vcm=stop, hold=1, vgate_hold=begin["v(vgate)"])
+    folder = runner.run(f"held_{tag}", "model/loop.sp", vcm=stop, hold=1, vgate_hold=begin["v(vgate)"],
+                         vctlp_hold=begin["v(xdut.vctl_p)"])
     held = model.fit_loop(*loop_gain(folder))
+    # the output's offset while the tails carry their start currents, against
+    # its offset with the gm loop settled, in the step's direction
+    offset = math.copysign(1, stop - start) * (printed(folder, "v(out)") - end["v(out)"])
 
     # open-loop slope where out crosses the middle of the step
     folder = runner.run(f"slew_{tag}", "model/slew.sp", vstart=start, vstop=stop, vgate_hold=begin["v(vgate)"])
@@ -139,7 +143,7 @@ def step_parameters(runner, loops, start, stop):
         time - 10e-9, [control_n, control_p],
         [begin["v(xdut.vctl_n)"], begin["v(xdut.vctl_p)"]],
         [end["v(xdut.vctl_n)"], end["v(xdut.vctl_p)"]])
-    return held, slew_rate, recovery_time, share
+    return held, offset, slew_rate, recovery_time, share
 
 
 def transistor_settling(runner, start):
@@ -163,8 +167,9 @@ def settling(runner, loops, figures):
         stop = start + STEP
         modelled = []
         for first, second in ((start, stop), (stop, start)):
-            held, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-            time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share)
+            held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
+            time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share,
+                                            offset=offset)
             modelled.append(model.settling_time(time, out, STEP))
             figures[f"slew_v_per_us_{millivolts(first)}_{millivolts(second)}"] = slew_rate / 1e6
         transistors = transistor_settling(runner, start)
@@ -254,8 +259,9 @@ def records(runner, table):
         for first, second in ((start, stop), (stop, start)):
             name = f"settling {first} to {second}"
             try:
-                held, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-                time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share)
+                held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
+                time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share,
+                                                offset=offset)
                 taken = model.settling_time(time, out, STEP) * 1e9
             except (BenchError, ValueError) as error:
                 rows.append(f"{name},1,{start},,ns,{SETTLING_LIMIT_NS},failed: {str(error).replace(',', ';')}")

@@ -64,6 +64,15 @@ def test_recovered_gm_loop_speeds_settling():
     assert model.settling_time(time, fast, 0.5) == pytest.approx(model.settling_time(time, slow, 0.5) / 2, rel=0.03)
 
 
+def test_held_offset_fades_with_the_recovery():
+    loop = follower(10e6)
+    time, held = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], offset=0.4e-3)
+    time, half = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0.5, 0.5], offset=0.4e-3)
+    time, back = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [1, 1], offset=0.4e-3)
+    assert held[-1] - back[-1] == pytest.approx(0.4e-3, abs=1e-9)
+    assert half[-1] - back[-1] == pytest.approx(0.2e-3, abs=1e-9)
+
+
 def test_unsettled_model_is_an_error():
     loop = follower(1e6)
     time, out = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], stop=200e-9)

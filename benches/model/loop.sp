@@ -2,10 +2,14 @@
 * ---------------------------------------------------------------------------
 * Double injection at vinn as in the open-loop bench, at the gain that the
 * selects give. With hold = 1 the V-to-I input and the integrator sit at
-* vgate_hold, the integrator's level at the start of a step, so the tails
-* carry the currents that they had there.
+* vgate_hold, the integrator's level at the start of a step, and the p tail
+* control at vctlp_hold, its level there, so the tails carry the currents
+* that they had there. The p tail control must be held too: the p tail
+* switch moves it as soon as vsense moves, and at DC it would give the p
+* tails their end currents or beyond, while in a step it has gone a third
+* of its way after 100 ns (84 of 233 mV at ff_hot from 0.65 to 1.15 V).
 
-.param vdd = 1.8  vcm = 0.9  gain = 1  hold = 0  vgate_hold = 0.9
+.param vdd = 1.8  vcm = 0.9  gain = 1  hold = 0  vgate_hold = 0.9  vctlp_hold = 1.5
 .param acv = 1  aci = 0
 
 vdd   vdd 0 {vdd}
@@ -27,6 +31,8 @@ vhold   held  0     {vgate_hold}
 rheld   held  vgate {hold > 0.5 ? 1e-3 : 1e12}
 rint    held  vint  {hold > 0.5 ? 1e-3 : 1e12}
 cfreeze vint  0     1
+vholdp  heldp 0     {vctlp_hold}
+rheldp  heldp xdut.vctl_p {hold > 0.5 ? 1e-3 : 1e12}
 
 * p tail switch held at AC ground, as in the open-loop bench: near vsense =
 * vt2 its own loop through out and the p tails opens the gain-1 loop into a
