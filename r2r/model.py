@@ -48,10 +48,25 @@ class Loop:
 def fit_loop(frequency, loop_gain, low=0.1, high=3.0):
     """Levy's linear least-squares fit of L(s) s (1 + a1 s + ...) = g0 + g1 s
     over low..high times the unity-gain frequency, with two or three
-    non-dominant poles; the better stable fit is kept."""
+    non-dominant poles; the better stable fit is kept. Where no fit meets
+    the bound over that band, the band is cut to low..2/3 high and tried
+    again: a held loop near its limit can cross 0 dB on a resonance above
+    its main crossover, and the wide band then reaches past what two or
+    three poles describe."""
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     unity_hz, margin_deg = measure.loop_margin(frequency, loop_gain)
+    try:
+        return fit_band(frequency, loop_gain, unity_hz, margin_deg, low, high)
+    except ModelError as wide:
+        try:
+            return fit_band(frequency, loop_gain, unity_hz, margin_deg, low, high * 2 / 3)
+        except ModelError:
+            raise wide from None
+
+
+def fit_band(frequency, loop_gain, unity_hz, margin_deg, low, high):
+    """One band of fit_loop."""
     band = (frequency > low * unity_hz) & (frequency < high * unity_hz)
     if np.count_nonzero(band) < 8:
         raise ModelError("fewer than eight loop-gain points around crossover")

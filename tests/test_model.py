@@ -73,6 +73,16 @@ def test_held_offset_fades_with_the_recovery():
     assert half[-1] - back[-1] == pytest.approx(0.2e-3, abs=1e-9)
 
 
+def test_held_loop_on_a_resonance_is_fitted_over_the_narrower_band():
+    frequency, gain = model_bench.loop_gain(CASES / "held_resonance")
+    unity_hz, margin_deg = measure.loop_margin(frequency, gain)
+    with pytest.raises(model.ModelError):
+        model.fit_band(frequency, gain, unity_hz, margin_deg, 0.1, 3.0)
+    loop = model.fit_loop(frequency, gain)
+    band = (frequency > 0.1 * unity_hz) & (frequency < 2.0 * unity_hz)
+    assert np.max(np.abs(np.log(loop.response(frequency[band]) / gain[band]))) <= 0.25
+
+
 def test_unsettled_model_is_an_error():
     loop = follower(1e6)
     time, out = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], stop=200e-9)
