@@ -236,7 +236,7 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
 27. Corner crossings
 ====================
 
-``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing, from the ``make crossings`` run on commit 1862178 (core extracted, fingers merged, 7 min 33 s and 57.6 CPU-minutes on 8 cores). The project rows of the saturation configuration come from the CI run of the same commit.
+``make crossings`` runs every row of the driver that is judged at each corner, supply rejection included, at the four crossings of the supply, temperature and passives that CI's four corners leave out, with r2r_input, r2r_classab and r2r_gmloop extracted: ff_low_hot (ff, 1.71 V, 105 C, low R and C), ss_rclow_cold and ss_rclow_hot (ss, 1.71 V, low R and C, -40 and 105 C) and ff_rchigh_cold (ff, 1.71 V, -40 C, high R and C). The saturation configuration runs the same four crossings on the schematic. The table gives the worst figure of each row at each crossing, from the ``make crossings`` run on commit 9e44163 (core extracted, fingers merged, 7 min 33 s and 57.6 CPU-minutes on 8 cores). The project rows of the saturation configuration come from the CI run of the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -263,25 +263,25 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 3.02
      - 4.14
    * - unity-gain bandwidth, MHz (at least 8)
-     - 14.4
-     - 19.8
-     - 14.9
-     - 13.2
+     - 12.7
+     - 17.2
+     - 13.1
+     - 11.5
    * - phase margin at gain 1, deg (at least 55)
-     - 53.1
-     - 52.0
-     - 51.5
-     - 66.3
+     - 58.6
+     - 58.3
+     - 57.5
+     - 69.8
    * - settling, ns (at most 400)
-     - 201
-     - 307
-     - 286
-     - 189
+     - 166
+     - 285
+     - 261
+     - 216
    * - input noise, nV/rtHz (at most 30)
      - 24.4
-     - 16.3
-     - 24.1
-     - 18.6
+     - 16.4
+     - 24.2
+     - 18.7
    * - offset sigma, 30 samples, mV (at most 4)
      - 2.90
      - not run
@@ -293,30 +293,30 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 68.2
      - 69.5
    * - loop-gain phase margin at gains 2 and 4, deg (at least 45)
-     - 54.6
-     - 57.0
-     - 54.2
-     - 60.0
+     - 58.6
+     - 60.4
+     - 58.2
+     - 63.3
    * - start-up, us (at most 5)
      - 2.01
      - 3.36
      - 2.57
      - 2.56
    * - supply rejection at 10 kHz, dB (at least 46)
-     - 55.2
-     - 65.6
-     - 59.4
-     - 62.9
+     - 55.1
+     - 65.3
+     - 59.2
+     - 62.4
    * - function, mV (at most 10)
      - 5.02
      - 2.40
      - 3.73
      - 1.75
    * - model settling agreement, % (at most 15)
-     - 9.62
-     - 26.3
-     - no figure
-     - 4.87
+     - 14.6
+     - 16.6
+     - 16.0
+     - 6.13
    * - saturation margin, mV (at least 30, project row)
      - 33.9
      - 50.9
@@ -338,9 +338,11 @@ At the 1.71 V crossings with hot transistors the chain source loses saturation a
      - 0.05
      - 0.00
 
-The offset row is judged at tt in CI, so the crossings run draws its samples at the first crossing only. Three cases of the crossings stay open, and each is listed in the pending list. The gain-1 phase margin at 1.65 V falls to 51.5 to 53.1 deg at the three crossings with low resistors and capacitors: the input gm is highest and the Miller capacitors smallest there, while out 60 mV below vdd leaves the output stage weak. In copies of the extracted deck at ss_rclow_hot on the circuit of commit 3f89918, which gave 51.8 deg there, a 10 % longer R_ref gave 54.0 deg, an xm18 1.5 times as wide 51.7 deg, an xm15 twice as wide 51.0 deg (half as wide 52.6 deg) and an xm16 two thirds as wide 52.5 deg. A 21 % longer R_ref gave 55.9 deg at 13.3 MHz, but its row in the drawn gm loop already spans the block's box, and 14 um more would take the block over its area row. The model's settling agreement at ss_rclow_cold is 26.3 %: from 0.65 V it gives 90.3 ns against the transistors' 71.5 ns falling, and from 0.15 V 259 ns against 307 ns rising. At ss_rclow_hot the model bench gives no figure: the held loop of its step from 0.15 V, with the tails at their 0.15 V currents and the pairs at 0.65 V, is unstable, and the model's fit misses it by 0.43 neper. On the transistors that step settles in 286 ns. The output pair and class-AB rows miss at every corner (notes 43 and 47).
+The offset row is judged at tt in CI, so the crossings run draws its samples at the first crossing only. The gain-1 phase margin at 1.65 V, which stood at 51.5 to 53.1 deg at the three crossings with low resistors and capacitors, is 57.5 deg or more at every crossing with the 1.54 pF Miller capacitors of note 55, and CI now judges it there, with the supply rejection and the unity-gain bandwidth, in the crossings configuration. Earlier attempts on it, in copies of the extracted deck at ss_rclow_hot on the circuit of commit 3f89918 (51.8 deg there): a 10 % longer R_ref gave 54.0 deg, an xm18 1.5 times as wide 51.7 deg, an xm15 twice as wide 51.0 deg (half as wide 52.6 deg) and an xm16 two thirds as wide 52.5 deg; a 21 % longer R_ref gave 55.9 deg but did not fit the drawn gm loop within its area row. The larger capacitors also shortened the slowest settling at the slow crossings (ss_rclow_cold from 307 to 285 ns, ss_rclow_hot from 286 to 261 ns) and lengthened it at ff_rchigh_cold (from 189 to 216 ns), and the gain-2 loop margin rose from 54.2 to 58.2 deg or more.
 
-The gm mismatch samples, which reached 9.58 % at ss_rclow_cold on Magic's per-finger netlists, now read 7.57 % worst, a different draw of the same distribution (note 52). The function row at ff_low_hot fell from 8.60 to 5.02 mV with the gain-1 switch of note 51. The unity-gain frequency at 1.65 V is 13.2 MHz or more at every crossing (note 46), and the chain source of the replica's dV, in the saturation list, keeps 30 mV at every corner and crossing (note 39).
+One case of the crossings stays open and is listed in the pending list: the model's settling agreement misses its 15 % at ss_rclow_cold (16.6 %: from 0.15 V rising, 237 ns in the model against 285 ns) and at ss_rclow_hot (16.0 %: from 0.65 V falling, 71.7 against 85.3 ns), while it reads 14.6 % at ff_low_hot and 6.1 % at ff_rchigh_cold. The held loop at ss_rclow_hot, which had no figure, now has one (note 57): from 0.15 V the model gives 251 ns against the transistors' 261 ns. The output pair and class-AB rows miss at every corner (notes 43 and 47).
+
+The gm mismatch samples, which reached 9.58 % at ss_rclow_cold on Magic's per-finger netlists, read 7.57 % worst on merged fingers, a different draw of the same distribution (note 52). The function row at ff_low_hot fell from 8.60 to 5.02 mV with the gain-1 switch of note 51. The unity-gain frequency is 11.5 MHz or more at every crossing, and the chain source of the replica's dV, in the saturation list, keeps 30 mV at every corner and crossing (note 39).
 
 28. What extraction moved
 =========================
@@ -620,3 +622,70 @@ The function bench is now the slowest single run. Its routed gates dominate it: 
 ======================================================
 
 At gain 1 the sense switch ties vsense to out, and with out at 1.65 V the upper centre clamp (xq4, note 39) holds the replica centre vc near vdd - 0.3 V. The clamp's current flows from out through the sense switch and xrc into xq4 and on to vss, so the output pmos sources it while it sits in triode. In the saturation bench of the CI run of commit 1862178 (schematic, inp at 1.65 V, no load) the output pmos carries more than the output nmos by that current: 10.2 uA at tt, 14.2 uA at ss_cold, 6.3 uA at ff_hot and 17.2 uA at ff_hot_1v71, against 204, 91, 321 and 118 uA in the pmos. An operating point of the schematic at the same level reads xq4's own current as 10.0, 14.1, 6.1 and 17.0 uA. The clamp works as intended, and with both string feet open at gain 1 this current is the output stage's only DC load at 1.65 V. It is largest where the supply is lowest, which is also where the output pmos has the least headroom (note 46).
+
+55. Phase margin at the low-passive crossings
+=============================================
+
+With the input at 1.65 V on 1.71 V and low resistors and capacitors, the gain-1 phase margin on the extracted core was 51.5 deg at ss_rclow_hot, 52.0 deg at ss_rclow_cold and 53.1 deg at ff_low_hot (note 27; finding 29 of the design review). There the input gm is highest, R_ref being short, the Miller capacitors are smallest, and the output pmos sits in triode with 60 mV across it, so the output stage's gain is near 1.
+
+Copies of the extracted open-loop deck at ss_rclow_hot, 1.65 V, on commit 070d89c located the lag. Taking all of gp's wiring capacitance out of the extracted r2r_classab (185 fF) raised the margin to 55.2 deg, gn's (75 fF) to 52.7 deg and both to 56.0 deg; no single wire of gp gave more than 0.9 deg (gp to vss 40 fF, most of it xm16's well, gp to vabp 30 fF, gp to vdd 29 fF). gp carries about 1 pF in all, most of it xm17's gate, so a redrawn gp could win back only part of those 3.7 deg. Larger Miller capacitors, which had not been tried, move the crossover itself. In the same copies, with the least unity-gain frequency taken at ff_hot_1v71, 1.65 V:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 16
+
+   * - Miller capacitors (kit value each)
+     - ss_rclow_hot
+     - ss_rclow_cold
+     - ff_low_hot
+     - ff_hot_1v71 UGB
+   * - 1.34 pF, 25.7 by 25.7 um (as built)
+     - 51.5 deg
+     - 52.0 deg
+     - 53.1 deg
+     - 10.0 MHz
+   * - 1.45 pF, 25.7 by 28.7 um
+     - 56.1 deg
+     - 56.9 deg
+     - 57.2 deg
+     - 9.10 MHz
+   * - 1.54 pF, 28.1 by 27.1 um
+     - 57.3 deg
+     - 58.1 deg
+     - 58.3 deg
+     - 8.85 MHz
+   * - 1.60 pF, 28.1 by 28.0 um
+     - 58.5 deg
+     - 59.3 deg
+     - 59.4 deg
+     - 8.60 MHz
+
+The capacitors are now 1.54 pF each, drawn 27.0 um wide and 28.2 um tall: 2.3 deg of margin at the worst crossing against 0.85 MHz (10.6 %) at the least unity-gain frequency. The block's width had 2.6 um to spare between the out trunk, the two plates and its right edge, so the plates grow 1.3 um wider and 2.5 um downwards, and r2r_classab's area goes from 4959.6 to 5117.7 um2 (its row: at most 5200). The block's Miller row moves with the drawn value, from 1.1 to 1.65 pF to 1.3 to 1.85 pF, 0.2 pF up with its width of 0.55 pF kept; the extracted block reads 1.43 to 1.83 pF over its four corners. DRC and LVS pass. On the extracted core (``signoff run`` of the crossings configuration on commit 51abcfc) the gain-1 margin at 1.65 V is 57.5 deg at ss_rclow_hot, 58.3 deg at ss_rclow_cold, 58.6 deg at ff_low_hot and 69.8 deg at ff_rchigh_cold, and the driver's own configuration gives 8.81 MHz at ff_hot_1v71, 1.65 V, and 64.2 deg at ff_hot, 1.65 V (``signoff sim`` of the open-loop bench).
+
+A new configuration, signoff/r2r_crossings.toml, runs the open-loop and supply rejection benches at the three common modes at the four crossings with the core extracted, with project rows for the gain-1 phase margin (at least 55 deg), the unity-gain bandwidth (at least 8 MHz) and the supply rejection (at least 46 dB), so that a crossing once met fails CI when missed. It took 20 s and 0.9 CPU-minutes on 8 cores alone.
+
+56. Model settling with the tails held
+======================================
+
+With the larger Miller capacitors the model bench's agreement at ff_hot rose from 14.6 to 16.0 % (``signoff sim`` of the model bench on commit 951c731), its worst step the rise from 0.65 V, 90.2 ns in the model against 76.2 ns on the transistors. Two parts of the model left the gap, both in how it holds the tails at the start of a step.
+
+First, the held loop held the V-to-I input and the integrator at their start level but not the p tail control. The p tail switch moves that control as soon as vsense moves, and at DC it gave the p tails their end currents or beyond: at ff_hot from 0.65 to 1.15 V it sat at 1.767 V in the held loop, past its end level of 1.734 V, from 1.501 V at the start, while in a step of the transistors it has gone only a third of its way after 100 ns. With the control held as well, a held-loop transient of the transistors (both controls held by sources, ff_hot, from 0.65 V falling) settles in 128.5 ns against 125.4 ns free, and the held loop's unity-gain frequency at ff_hot for the rise from 0.65 V is 16.1 MHz instead of 9.2 MHz. The model bench then gave 4.3, 8.0, 10.6 and 10.0 % at tt, ss_cold, ff_hot and ff_hot_1v71.
+
+Second, the output's offset moves with the tails. The held loop's operating point puts out off the settled loop's by up to 0.46 mV at ff_hot and 0.52 mV at ff_hot_1v71 (from 0.65 V falling), against a settling band of 1 mV. The model now adds that offset, in the step's direction, and lets it fade with the recovery share, as the integrator gain goes over to the running loop's. Both figures come from the held and running loop runs that the model bench already makes. The agreement is now 4.3 % at tt, 7.9 % at ss_cold, 7.9 % at ff_hot and 5.3 % at ff_hot_1v71 (``signoff sim`` of the model bench on commit a98518a).
+
+The gap from 0.15 V that the records of commit 1862178 showed (134.6 ns in the model against 166.1 ns at tt) came from the first part: the held loop then carried the p tails at their end currents. On the sources of this note the step from 0.15 V reads 95.3 ns rising and 175.0 ns falling in the model against 88.3 and 174.7 ns at tt.
+
+Five further changes were tried on the same block runs, compared on the six steps at tt, ss_cold, ff_hot, ff_hot_1v71 and ss_rclow_cold, and not kept:
+
+1. Slew rate by output level, from open-loop runs with vinn held at 10 to 50 % of the step, for the hand-over between the pairs: ff_hot from 0.65 V falling went from 143 to 133 ns (transistors 125 ns), but the steps between 0.65 and 1.15 V at tt fell to 79.5 ns against 100.5 ns (20.8 %). Right after the cut the open-loop slope is a transient of the fold nodes, about a quarter above the follower's at the same level.
+2. The whole loop blended from the held to the running fit in absolute frequency, instead of the integrator gain alone: worst 14.1 % at ff_hot.
+3. A soft limit, SR tanh(rate / SR), as for a pair in weak inversion: worst 16.0 % at ff_hot.
+4. The recovery delayed by the time that out takes to slew to the middle of the step: worst 13.7 % at ff_hot and 14.8 % at ff_hot_1v71.
+5. Each tail control with its own weight, from a third held loop with only the p control at its end level: worst 12.4 % at ff_hot.
+
+The settling time to a 1 mV band of a response that rings steps from one ring peak to the next, so a small change in the model moves a single step by 10 to 20 %. The model's figure at the crossings is in note 27.
+
+57. Held loop crossing on a resonance
+=====================================
+
+At ss_rclow_hot the held loop of the step from 0.15 V (tails at their 0.15 V currents, pairs at 0.65 V) has a loop gain near 1 from 37 to 75 MHz and first crosses 0 dB on a resonance at 75 MHz. The fit over 0.1 to 3 times that frequency then reached 225 MHz, and neither two nor three non-dominant poles came within 0.44 neper, so the model bench gave no figure there. Where the wide band misses, the fit now tries 0.1 to 2 times the crossing, where three poles fit within 0.11 neper. The model then settles that step in 251 ns against the transistors' 261 ns (``signoff sim`` of the model bench at ss_rclow_hot on commit 9e44163). The recorded loop is a test case of the model's tests. No fit at the four corners of CI changed: each met the bound over the wide band.
