@@ -79,10 +79,10 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 | Block | Area | Wiring capacitance | Row | Worst |
 |-------|------|--------------------|-----|-------|
 | r2r_input | 25438 um2 | 3811 fF | vinn capacitance, at most 2.5 pF | 2.18 pF, ss_cold, 1.65 V |
-| r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.1 to 1.65 pF | 1.24 to 1.59 pF |
+| r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.3 to 1.85 pF | 1.24 to 1.59 pF |
 | r2r_gmloop | 20054 um2 | 2925 fF | replica dV, 25 to 45 mV | 29.1 to 38.8 mV |
 
-In that CI run r2r_driver, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, two cases of the corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
+In that CI run r2r_driver, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
 
 The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 1862178:
 
@@ -116,7 +116,7 @@ The tests (the Python code, then the logic flow, the layouts and the whole sign-
 make test
 ```
 
-Longer records run outside CI: `make model-records` (the model's settling from every start level and its settled output error over the whole range at each gain, written to doc/model_records.rst; `MODEL_CORNER` picks the corner), `make crossings` (each block's shortest bench at the corner crossings) and `make budget` (the mismatch budget of the gm sweep by device group, `BUDGET_CORNER=tt` for another corner). `make datasheet` redraws the datasheet's curves and tables from the last `make test`. `make logic-bench`, `make flow` and `make gates` run the logic testbench, the OpenROAD flow of r2r_ctrl and its netlist of kit cells on their own.
+Longer records run outside CI: `make model-records` (the model's settling from every start level and its settled output error over the whole range at each gain, written to doc/model_records.rst; `MODEL_CORNER` picks the corner), `make crossings` (every per-corner row of the driver at the four corner crossings, core extracted; CI runs only the gain-1 loop and supply rejection there, in signoff/r2r_crossings.toml) and `make budget` (the mismatch budget of the gm sweep by device group, `BUDGET_CORNER=tt` for another corner). `make datasheet` redraws the datasheet's curves and tables from the last `make test`. `make logic-bench`, `make flow` and `make gates` run the logic testbench, the OpenROAD flow of r2r_ctrl and its netlist of kit cells on their own.
 
 ## 6. Layout of the repository
 
@@ -129,5 +129,5 @@ Longer records run outside CI: `make model-records` (the model's settling from e
 | benches/  | one ngspice deck a bench, the model's block decks (benches/model), the Icarus testbench of r2r_ctrl and the corner-crossings configuration |
 | r2r/      | measurement code that turns bench records into figures, the model and its bench, the gate netlister, the flow figures, the datasheet script, the mismatch budget and the finger merge of extracted netlists |
 | tests/    | tests of the Python code with their small inputs (tests/cases), and the planted faults |
-| signoff/  | sign-off configurations (the driver, the saturation bench and each drawn block), locked limits and the pending list |
+| signoff/  | sign-off configurations (the driver, the saturation bench, the corner crossings and each drawn block), locked limits and the pending list |
 | doc/      | datasheet with its curves and generated tables, design review, design notes, the model's long records and layout pictures |
