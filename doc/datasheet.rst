@@ -105,7 +105,7 @@ Unless a row says otherwise, the driver runs at gain 1 with inp fed through 1 kO
 4.1 Corner crossings
 --------------------
 
-The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 1862178. Every other row's crossings lie within the columns above, except the model agreement, which reads 26.3 % at ss, 1.71 V, -40 C with low R and C and has no figure at ss, 1.71 V, 105 C with low R and C. At 1.65 V with low resistors and capacitors on 1.71 V the phase margin at gain 1 is below the specification's 55 deg. Both are open items.
+The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 9e44163, whose circuit is the one of this datasheet. Every other row's crossings lie within the columns above. CI judges the gain-1 phase margin, the unity-gain bandwidth and the supply rejection at these crossings too, in a configuration of their own, and gave the same figures in the run of commit 9c350bf. The model's settling agreement at two slow crossings is an open item.
 
 .. list-table::
    :header-rows: 1
@@ -117,15 +117,15 @@ The minimum and maximum columns cover the four sign-off corners. The specified r
      - Where
    * - phase margin at gain 1
      - at least 55 deg
-     - 51.5 deg
+     - 57.5 deg
      - ss, 1.71 V, 105 C, low R and C, 1.65 V
    * - settling to 1 mV, 0.5 V step
      - at most 400 ns
-     - 307 ns
+     - 285 ns
      - ss, 1.71 V, -40 C, low R and C, from 0.15 V
    * - loop-gain phase margin at gains 2 and 4
      - at least 45 deg
-     - 54.2 deg
+     - 58.2 deg
      - ss, 1.71 V, 105 C, low R and C, gain 2
    * - function at every corner
      - at most 10 mV
@@ -135,6 +135,10 @@ The minimum and maximum columns cover the four sign-off corners. The specified r
      - at most 10 %
      - 4.14 %
      - ff, 1.71 V, -40 C, high R and C, gain 2
+   * - model settling agreement
+     - at most 15 %
+     - 16.6 %
+     - ss, 1.71 V, -40 C, low R and C (16.0 % at 105 C), open
 
 5. Typical curves
 =================

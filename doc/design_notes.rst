@@ -662,7 +662,7 @@ Copies of the extracted open-loop deck at ss_rclow_hot, 1.65 V, on commit 070d89
 
 The capacitors are now 1.54 pF each, drawn 27.0 um wide and 28.2 um tall: 2.3 deg of margin at the worst crossing against 0.85 MHz (10.6 %) at the least unity-gain frequency. The block's width had 2.6 um to spare between the out trunk, the two plates and its right edge, so the plates grow 1.3 um wider and 2.5 um downwards, and r2r_classab's area goes from 4959.6 to 5117.7 um2 (its row: at most 5200). The block's Miller row moves with the drawn value, from 1.1 to 1.65 pF to 1.3 to 1.85 pF, 0.2 pF up with its width of 0.55 pF kept; the extracted block reads 1.43 to 1.83 pF over its four corners. DRC and LVS pass. On the extracted core (``signoff run`` of the crossings configuration on commit 51abcfc) the gain-1 margin at 1.65 V is 57.5 deg at ss_rclow_hot, 58.3 deg at ss_rclow_cold, 58.6 deg at ff_low_hot and 69.8 deg at ff_rchigh_cold, and the driver's own configuration gives 8.81 MHz at ff_hot_1v71, 1.65 V, and 64.2 deg at ff_hot, 1.65 V (``signoff sim`` of the open-loop bench).
 
-A new configuration, signoff/r2r_crossings.toml, runs the open-loop and supply rejection benches at the three common modes at the four crossings with the core extracted, with project rows for the gain-1 phase margin (at least 55 deg), the unity-gain bandwidth (at least 8 MHz) and the supply rejection (at least 46 dB), so that a crossing once met fails CI when missed. It took 20 s and 0.9 CPU-minutes on 8 cores alone.
+A new configuration, signoff/r2r_crossings.toml, runs the open-loop and supply rejection benches at the three common modes at the four crossings with the core extracted, with project rows for the gain-1 phase margin (at least 55 deg), the unity-gain bandwidth (at least 8 MHz) and the supply rejection (at least 46 dB), so that a crossing once met fails CI when missed. It took 20 s and 0.9 CPU-minutes on 8 cores alone. In the CI run of commit 9c350bf (9 min 35 s and 60.9 CPU-minutes on 8 cores, an empty HOME, a fresh clone) the driver's rows give the least unity-gain frequency as 8.81 MHz (ff_hot_1v71, 1.65 V) and the least gain-1 margin as 64.2 deg (ff_hot, 1.65 V), and the crossings configuration gives 57.5 deg at ss_rclow_hot, 1.65 V, and 11.5 MHz at ff_rchigh_cold, 1.65 V; the slowest settling at the four corners rose from 194 to 221 ns (ss_cold, from 0.15 V) and the gain-2 loop margin's least from 55.2 to 59.1 deg.
 
 56. Model settling with the tails held
 ======================================
@@ -671,7 +671,7 @@ With the larger Miller capacitors the model bench's agreement at ff_hot rose fro
 
 First, the held loop held the V-to-I input and the integrator at their start level but not the p tail control. The p tail switch moves that control as soon as vsense moves, and at DC it gave the p tails their end currents or beyond: at ff_hot from 0.65 to 1.15 V it sat at 1.767 V in the held loop, past its end level of 1.734 V, from 1.501 V at the start, while in a step of the transistors it has gone only a third of its way after 100 ns. With the control held as well, a held-loop transient of the transistors (both controls held by sources, ff_hot, from 0.65 V falling) settles in 128.5 ns against 125.4 ns free, and the held loop's unity-gain frequency at ff_hot for the rise from 0.65 V is 16.1 MHz instead of 9.2 MHz. The model bench then gave 4.3, 8.0, 10.6 and 10.0 % at tt, ss_cold, ff_hot and ff_hot_1v71.
 
-Second, the output's offset moves with the tails. The held loop's operating point puts out off the settled loop's by up to 0.46 mV at ff_hot and 0.52 mV at ff_hot_1v71 (from 0.65 V falling), against a settling band of 1 mV. The model now adds that offset, in the step's direction, and lets it fade with the recovery share, as the integrator gain goes over to the running loop's. Both figures come from the held and running loop runs that the model bench already makes. The agreement is now 4.3 % at tt, 7.9 % at ss_cold, 7.9 % at ff_hot and 5.3 % at ff_hot_1v71 (``signoff sim`` of the model bench on commit a98518a).
+Second, the output's offset moves with the tails. The held loop's operating point puts out off the settled loop's by up to 0.46 mV at ff_hot and 0.52 mV at ff_hot_1v71 (from 0.65 V falling), against a settling band of 1 mV. The model now adds that offset, in the step's direction, and lets it fade with the recovery share, as the integrator gain goes over to the running loop's. Both figures come from the held and running loop runs that the model bench already makes. The agreement is now 4.3 % at tt, 7.9 % at ss_cold, 7.9 % at ff_hot and 5.3 % at ff_hot_1v71 (``signoff sim`` of the model bench on commit a98518a), and the CI run of commit 9c350bf gives the same: 4.34, 7.86, 7.90 and 5.28 %.
 
 The gap from 0.15 V that the records of commit 1862178 showed (134.6 ns in the model against 166.1 ns at tt) came from the first part: the held loop then carried the p tails at their end currents. On the sources of this note the step from 0.15 V reads 95.3 ns rising and 175.0 ns falling in the model against 88.3 and 174.7 ns at tt.
 

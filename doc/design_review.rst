@@ -224,8 +224,8 @@ The driver as released with the fourth corner was read at a design review (class
    * - 30
      - The gain-1 phase margin at 1.65 V on 1.71 V with low passives is 51.8 to 53.7 deg at three crossings on the extracted core, against 55, and no CI run looks there. The output pmos in triode leaves the output stage's gain near 1, and extraction adds 6.5 deg of lag at gn.
      - high
-     - Not mended in this release. The crossings stay in the pending list, and the margin is the next change of the circuit.
-     - ``make crossings``, outside CI (design note 27)
+     - Miller capacitors from 1.34 to 1.54 pF each, r2r_classab redrawn (5118 um2, at most 5200) with the Miller row's window moved with the drawn value; gp's wiring, weighed first, was worth at most 3.7 deg (design notes 55). A crossings configuration in CI runs the gain-1 loop and the supply rejection at the four crossings, core extracted.
+     - crossing_phase_margin in CI (57.5 deg worst, at least 55); crossing_unity_gain_bandwidth (11.5 MHz) and unity_gain_bandwidth (8.81 MHz at ff_hot_1v71, at least 8); CI run of commit 9c350bf
    * - 31
      - The class-AB off-share row stood as out of reach, but its three attempts only moved the split of one floating pair. A control that acts on each output gate apart (a minimum selector or an adaptively biased branch) was never tried.
      - medium

@@ -39,32 +39,35 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 1862178, which passed in 9 min 32 s and 59.9 CPU-minutes on 8 cores. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The worst corner crossings, from `make crossings`, are in the datasheet, section 4.1.
+The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 9c350bf, which passed in 9 min 35 s and 60.9 CPU-minutes on 8 cores. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The crossings configuration runs the gain-1 loop and the supply rejection at those four crossings with the core extracted. The worst corner crossings of every other row, from `make crossings`, are in the datasheet, section 4.1.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | gm variation over 0.15 to 1.65 V | at most 10 % | 4.99 % | ff_hot (tt 2.54, ss_cold 2.79, ff_hot_1v71 3.05) | met |
-| unity-gain bandwidth, 10 pF | at least 8 MHz | 10.0 MHz | ff_hot_1v71, 1.65 V | met |
-| phase margin at gain 1 | at least 55 deg | 59.2 deg | ff_hot, 1.65 V | met |
-| settling to 1 mV, 0.5 V step | at most 400 ns | 194 ns | ss_cold, from 0.15 V | met |
-| input noise at 1 MHz | at most 30 nV/rtHz | 27.3 nV/rtHz | ff_hot_1v71, 1.65 V | met |
+| unity-gain bandwidth, 10 pF | at least 8 MHz | 8.81 MHz | ff_hot_1v71, 1.65 V | met |
+| phase margin at gain 1 | at least 55 deg | 64.2 deg | ff_hot, 1.65 V | met |
+| settling to 1 mV, 0.5 V step | at most 400 ns | 221 ns | ss_cold, from 0.15 V | met |
+| input noise at 1 MHz | at most 30 nV/rtHz | 27.4 nV/rtHz | ff_hot_1v71, 1.65 V | met |
 | offset sigma, 30 samples | at most 4 mV | 3.19 mV | tt, 1.65 V | met |
 | total power | at most 2 mW | 1.51 mW | tt, 0.15 V | met |
 | gm loop phase margin | at least 45 deg | 57.9 deg | ff_hot, 0.9 V | met |
-| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 55.2 deg | ff_hot, gain 2 | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 59.1 deg | ff_hot, gain 2 | met |
 | start-up after a 1 us supply ramp | at most 5 us | 3.40 us | ss_cold | met |
 | function at tt, gains 1, 2 and 4 | at most 10 mV | 2.58 mV | tt | met |
 | function at every corner | at most 10 mV | 4.90 mV | ff_hot, gain 4 at 1.5 V (tt 2.58, ss_cold 1.93, ff_hot_1v71 4.72) | met |
-| model settling agreement | at most 15 % | 14.6 % | ff_hot (tt 12.6, ss_cold 8.9, ff_hot_1v71 11.8) | met |
+| model settling agreement | at most 15 % | 7.90 % | ff_hot (tt 4.34, ss_cold 7.86, ff_hot_1v71 5.28) | met |
 | logic bench failures | 0 | 0 | Icarus | met |
 | setup slack, 5 % derate | at least 0 ns | 12.00 ns | slow, 1.60 V 100 C | met |
 | hold slack, 5 % derate | at least 0 ns | 0.196 ns | fast, 1.95 V -40 C | met |
 | routing and antenna violations | 0 | 0 | | met |
 | gm variation at tt (stretch) | at most 5 % | 2.54 % | tt | met |
-| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -44.4 dBc | tt | missed |
+| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -43.1 dBc | tt | missed |
 | gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.58 % | ff_hot sample 6 (tt 4.81, ss_cold 7.12, ff_hot_1v71 4.89) | met |
 | gm variation at gains 2 and 4 (project) | at most 10 % | 3.54 % | ff_hot, gain 4 | met |
-| supply rejection at 10 kHz (project) | at least 46 dB | 53.6 dB | ff_hot_1v71, 1.65 V | met |
+| supply rejection at 10 kHz (project) | at least 46 dB | 53.5 dB | ff_hot_1v71, 1.65 V | met |
+| phase margin at gain 1 at the four crossings (project) | at least 55 deg | 57.5 deg | ss, 1.71 V, 105 C, low R and C, 1.65 V | met |
+| unity-gain bandwidth at the four crossings (project) | at least 8 MHz | 11.5 MHz | ff, 1.71 V, -40 C, high R and C, 1.65 V | met |
+| supply rejection at the four crossings (project) | at least 46 dB | 55.1 dB | ff, 1.71 V, 105 C, low R and C, 1.65 V | met |
 | smallest Vds - Vdsat, schematic (project) | at least 30 mV | 30.9 mV | ff_hot, 1.65 V | met |
 | output pair Vds - Vdsat, schematic (project) | at least 30 mV | -231 mV | ff_low_hot, 1.65 V | out of reach |
 | off output device under 0.6 mA, schematic (project) | at most 25 % | 96.1 % | ff_hot, sinking | missed |
@@ -79,20 +82,20 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 | Block | Area | Wiring capacitance | Row | Worst |
 |-------|------|--------------------|-----|-------|
 | r2r_input | 25438 um2 | 3811 fF | vinn capacitance, at most 2.5 pF | 2.18 pF, ss_cold, 1.65 V |
-| r2r_classab | 4960 um2 | 791 fF | each Miller capacitance, 1.3 to 1.85 pF | 1.24 to 1.59 pF |
+| r2r_classab | 5118 um2 | 812 fF | each Miller capacitance, 1.3 to 1.85 pF | 1.43 to 1.83 pF |
 | r2r_gmloop | 20054 um2 | 2925 fF | replica dV, 25 to 45 mV | 29.1 to 38.8 mV |
 
-In that CI run r2r_driver, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
+In that CI run r2r_driver, r2r_crossings, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
 
-The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 1862178:
+The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 9c350bf:
 
 | Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors | ff_hot_1v71 model / transistors |
 |--------|----------|----------|----------|----------|
 | gain error at gain 1 | -0.003 / 0.017 % | -0.003 / 0.016 % | -0.004 / 0.022 % | -0.007 / 0.024 % |
 | gain error at gain 2 | -0.045 / -0.025 % | -0.040 / -0.019 % | -0.063 / -0.043 % | -0.057 / -0.033 % |
 | gain error at gain 4 | -0.135 / -0.127 % | -0.113 / -0.108 % | -0.175 / -0.121 % | -0.154 / -0.101 % |
-| input noise at 1 MHz | 20.05 / 19.88 nV/rtHz | 17.93 / 17.92 nV/rtHz | 22.83 / 22.59 nV/rtHz | 26.37 / 26.22 nV/rtHz |
-| slowest settling from 0.15 / 0.65 / 1.15 V | 158.4 / 181.3, 90.7 / 85.4, 88.6 / 90.5 ns | 193.4 / 194.4, 113.1 / 121.5, 111.4 / 122.3 ns | 164.4 / 180.6, 75.5 / 65.9, 80.4 / 81.1 ns | 181.9 / 162.8, 122.0 / 110.9, 114.8 / 112.3 ns |
+| input noise at 1 MHz | 20.11 / 19.94 nV/rtHz | 18.00 / 17.99 nV/rtHz | 22.88 / 22.65 nV/rtHz | 26.47 / 26.33 nV/rtHz |
+| slowest settling from 0.15 / 0.65 / 1.15 V | 175.0 / 174.7, 102.1 / 100.5, 101.8 / 106.4 ns | 215.5 / 220.7, 131.3 / 142.5, 130.8 / 141.9 ns | 136.8 / 129.7, 78.9 / 77.8, 80.8 / 87.7 ns | 199.0 / 189.0, 125.9 / 132.6, 128.6 / 131.8 ns |
 
 The datasheet (doc/datasheet.rst) gives every figure with its minimum, typical and maximum, and the model's long records (settling from every start level, output error over the range) are in doc/model_records.rst.
 
