@@ -669,13 +669,13 @@ A new configuration, signoff/r2r_crossings.toml, runs the open-loop and supply r
 
 With the larger Miller capacitors the model bench's agreement at ff_hot rose from 14.6 to 16.0 % (``signoff sim`` of the model bench on commit 951c731), its worst step the rise from 0.65 V, 90.2 ns in the model against 76.2 ns on the transistors. Two parts of the model left the gap, both in how it holds the tails at the start of a step.
 
-First, the held loop held the V-to-I input and the integrator at their start level but not the p tail control. The p tail switch moves that control as soon as vsense moves, and at DC it gave the p tails their end currents or beyond: at ff_hot from 0.65 to 1.15 V it sat at 1.767 V in the held loop, past its end level of 1.734 V, from 1.501 V at the start, while in a step of the transistors it has gone only a third of its way after 100 ns. With the control held as well, a held-loop transient of the transistors (both controls held by sources, ff_hot, from 0.65 V falling) settles in 128.5 ns against 125.4 ns free, and the held loop's unity-gain frequency at ff_hot for the rise from 0.65 V is 16.1 MHz instead of 9.2 MHz. The model bench then gave 4.3, 8.0, 10.6 and 10.0 % at tt, ss_cold, ff_hot and ff_hot_1v71.
+First, the held loop held the V-to-I input and the integrator at their start level but not the p tail control. The p tail switch moves that control as soon as vsense moves, and at DC it gave the p tails their end currents or beyond: at ff_hot from 0.65 to 1.15 V it sat at 1.767 V in the held loop, past its end level of 1.734 V, from 1.501 V at the start, while in a step of the transistors it has gone only a third of its way after 100 ns. With the control held as well, a copy of the model bench's step deck with both controls held by sources (extracted core of commit 951c731, ff_hot, from 0.65 V falling) settles in 128.5 ns against 125.4 ns free, and the held loop's unity-gain frequency at ff_hot for the rise from 0.65 V is 16.1 MHz instead of 9.2 MHz. The model bench then gave 4.3, 8.0, 10.6 and 10.0 % at tt, ss_cold, ff_hot and ff_hot_1v71.
 
 Second, the output's offset moves with the tails. The held loop's operating point puts out off the settled loop's by up to 0.46 mV at ff_hot and 0.52 mV at ff_hot_1v71 (from 0.65 V falling), against a settling band of 1 mV. The model now adds that offset, in the step's direction, and lets it fade with the recovery share, as the integrator gain goes over to the running loop's. Both figures come from the held and running loop runs that the model bench already makes. The agreement is now 4.3 % at tt, 7.9 % at ss_cold, 7.9 % at ff_hot and 5.3 % at ff_hot_1v71 (``signoff sim`` of the model bench on commit a98518a), and the CI run of commit 9c350bf gives the same: 4.34, 7.86, 7.90 and 5.28 %.
 
 The gap from 0.15 V that the records of commit 1862178 showed (134.6 ns in the model against 166.1 ns at tt) came from the first part: the held loop then carried the p tails at their end currents. On the sources of this note the step from 0.15 V reads 95.3 ns rising and 175.0 ns falling in the model against 88.3 and 174.7 ns at tt.
 
-Five further changes were tried on the same block runs, compared on the six steps at tt, ss_cold, ff_hot, ff_hot_1v71 and ss_rclow_cold, and not kept:
+Five further changes were tried on the model bench's block runs of the extracted core of commit 951c731 with the p tail control held, compared on the six steps at tt, ss_cold, ff_hot, ff_hot_1v71 and ss_rclow_cold, and not kept. The figures are the model's against the transistors' in those runs:
 
 1. Slew rate by output level, from open-loop runs with vinn held at 10 to 50 % of the step, for the hand-over between the pairs: ff_hot from 0.65 V falling went from 143 to 133 ns (transistors 125 ns), but the steps between 0.65 and 1.15 V at tt fell to 79.5 ns against 100.5 ns (20.8 %). Right after the cut the open-loop slope is a transient of the fold nodes, about a quarter above the follower's at the same level.
 2. The whole loop blended from the held to the running fit in absolute frequency, instead of the integrator gain alone: worst 14.1 % at ff_hot.

@@ -146,6 +146,13 @@ def step_parameters(runner, loops, start, stop):
     return held, offset, slew_rate, recovery_time, share
 
 
+def modelled_step(runner, loops, first, second):
+    """The model's output over the step from first to second, and its slew rate."""
+    held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
+    time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share, offset=offset)
+    return time, out, slew_rate
+
+
 def transistor_settling(runner, start):
     folder = runner.run(f"step_{start}", "model/step.sp", vstart=start)
     time, out = record(folder, "step.dat", ["time", "v(out)"])
@@ -167,9 +174,7 @@ def settling(runner, loops, figures):
         stop = start + STEP
         modelled = []
         for first, second in ((start, stop), (stop, start)):
-            held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-            time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share,
-                                            offset=offset)
+            time, out, slew_rate = modelled_step(runner, loops, first, second)
             modelled.append(model.settling_time(time, out, STEP))
             figures[f"slew_v_per_us_{millivolts(first)}_{millivolts(second)}"] = slew_rate / 1e6
         transistors = transistor_settling(runner, start)
@@ -259,9 +264,7 @@ def records(runner, table):
         for first, second in ((start, stop), (stop, start)):
             name = f"settling {first} to {second}"
             try:
-                held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-                time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share,
-                                                offset=offset)
+                time, out, _ = modelled_step(runner, loops, first, second)
                 taken = model.settling_time(time, out, STEP) * 1e9
             except (BenchError, ValueError) as error:
                 rows.append(f"{name},1,{start},,ns,{SETTLING_LIMIT_NS},failed: {str(error).replace(',', ';')}")
