@@ -12,32 +12,23 @@ select top cell
 edit
 snap internal
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ---------------------------------------------------------------- drawing
 
 proc u {value} {
     expr {int(round($value * 200.0))}
 }
 
-proc rect {layer x1 y1 x2 y2} {
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-
 # Generated cells are symmetric about their origin, so centring the
 # selection box centres the device at cx cy.
-proc place {name device cx cy args} {
+proc centred {name device cx cy args} {
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move to [expr {[u $cx] - ($x2 - $x1) / 2}] [expr {[u $cy] - ($y2 - $y1) / 2}]
     select clear
-}
-
-proc port_label {name layer x y {port 1}} {
-    box values [u [expr {$x - 0.1}]] [u [expr {$y - 0.1}]] [u [expr {$x + 0.1}]] [u [expr {$y + 0.1}]]
-    label $name FreeSans 0.3 0 0 0 c $layer
-    if {$port} {port make}
 }
 
 # ---------------------------------------------------------------- rows
@@ -57,7 +48,7 @@ proc group {name model w l x cy units} {
         set nf    [llength $gate_nets]
         set width [expr {$nf * $pitch + 0.29}]
         set cx    [expr {$x + $width / 2.0}]
-        place ${name}_[incr count] $model $cx $cy w $w l $l nf $nf guard 0
+        centred ${name}_[incr count] $model $cx $cy w $w l $l nf $nf guard 0
         for {set k 0} {$k <= $nf} {incr k} {
             lappend ::strips($name) [list [expr {$cx + ($k - $nf / 2.0) * $pitch}] [lindex $strip_nets $k]]
         }
@@ -139,7 +130,7 @@ proc trunk {x width landings {low {}} {high {}}} {
 # ---------------------------------------------------------------- taps
 
 # Tap ring 0.41 um wide inside the box, kind n or p
-proc ring {kind x1 y1 x2 y2} {
+proc tapring {kind x1 y1 x2 y2} {
     set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
     set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
     set band 0.41
@@ -166,7 +157,7 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 proc island {x1 y1 x2 y2} {
-    ring n $x1 $y1 $x2 $y2
+    tapring n $x1 $y1 $x2 $y2
     rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
 }
 
@@ -201,7 +192,7 @@ set bar_y     [expr {$cap_y - $cap_l / 2 - 0.2 - 3.5}]
 # dpa trunks stop above them at the same x as before the plates grew.
 set half [expr {$cap_w / 2 + 0.93}]
 foreach {name cx net tap} [list xcc1 $cap1_x dna 25.8 xcc2 $cap2_x dpa 54.76] {
-    place $name cap_mim_m3_1 $cx $cap_y w $cap_w l $cap_l
+    centred $name cap_mim_m3_1 $cx $cap_y w $cap_w l $cap_l
     rect m4 [expr {$cx + $half - 0.78}] [expr {$bar_y + 0.4}] [expr {$cx + $half + 0.22}] [expr {$cap_y - $cap_l / 2 + 0.85}]
     rect via3 [expr {$cx + $half - 0.58}] [expr {$bar_y + 0.6}] [expr {$cx + $half + 0.02}] [expr {$bar_y + 1.4}]
     set top_x($net) $tap
@@ -213,8 +204,8 @@ rect m3 1.0 $bar_y [expr {$cap2_x + $half + 0.42}] [expr {$bar_y + 2.0}]
 # ---------------------------------------------------------------- rails and wells
 
 rect nwell 0 58.76 63.26 76.98
-ring n $left 58.96 $right 76.78
-ring p $left 32.6 $right 57.76
+tapring n $left 58.96 $right 76.78
+tapring p $left 32.6 $right 57.76
 
 foreach layer {m1 m2 m3} {rect $layer $left 76.37 $right 78.4}
 rect via1 0.3 76.47 62.96 78.3
@@ -336,24 +327,24 @@ trunk 58.0  1.5 {bottom_mirror,vss vss_rail}
 
 # ---------------------------------------------------------------- ports
 
-port_label vdd  m3 5.0 77.4
-port_label vss  m2 10.0 32.0
-port_label dna  m3 $top_x(dna) 58.2
-port_label dnb  m3 37.0 66.9
-port_label dpa  m3 $top_x(dpa) 39.6
-port_label dpb  m3 52.0 39.6
-port_label out  m3 30.0 [expr {$bar_y + 1.0}]
-port_label vcp  m2 {*}$vcp_pin
-port_label vcn  m2 {*}$vcn_pin
-port_label vabn m2 {*}$vabn_pin
-port_label vabp m2 {*}$vabp_pin
-port_label vfcn m2 {*}$vfcn_pin
-port_label vfcp m2 {*}$vfcp_pin
+pin vdd  m3 5.0 77.4
+pin vss  m2 10.0 32.0
+pin dna  m3 $top_x(dna) 58.2
+pin dnb  m3 37.0 66.9
+pin dpa  m3 $top_x(dpa) 39.6
+pin dpb  m3 52.0 39.6
+pin out  m3 30.0 [expr {$bar_y + 1.0}]
+pin vcp  m2 {*}$vcp_pin
+pin vcn  m2 {*}$vcn_pin
+pin vabn m2 {*}$vabn_pin
+pin vabp m2 {*}$vabp_pin
+pin vfcn m2 {*}$vfcn_pin
+pin vfcp m2 {*}$vfcp_pin
 
-port_label tl   m3 49.0 58.2 0
-port_label gp   m3 8.0 58.2 0
-port_label gn   m3 6.0 47.0 0
-port_label bl   m3 50.0 47.0 0
+pin tl   m3 49.0 58.2 0
+pin gp   m3 8.0 58.2 0
+pin gn   m3 6.0 47.0 0
+pin bl   m3 50.0 47.0 0
 
 # ---------------------------------------------------------------- output
 

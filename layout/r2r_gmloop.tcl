@@ -7,44 +7,9 @@ load r2r_gmloop
 select top cell
 edit
 
-# ---------------------------------------------------------------- drawing helpers
-# Every length is in um and snapped to the 5 nm grid.
+source [file join [file dirname [info script]] draw.tcl]
 
-proc ongrid {v} { expr {round($v * 200.0) / 200.0} }
-proc um {v} { format %.3fum [ongrid $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um $x1] [um $y1] [um $x2] [um $y2]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# via n joins metal n to metal n+1 (mcon is already drawn by the generators)
-proc cut {n x y} {
-    set x [ongrid $x]
-    set y [ongrid $y]
-    switch $n {
-        1 { square m1 $x $y 0.16; square m2 $x $y 0.19; square via1 $x $y 0.13 }
-        2 { square m2 $x $y 0.19; square m3 $x $y 0.21; square via2 $x $y 0.14 }
-        3 { square m3 $x $y 0.21; square m4 $x $y 0.21; square via3 $x $y 0.16 }
-    }
-}
-
-proc viastack {x y low high} {
-    for {set n $low} {$n < $high} {incr n} { cut $n $x $y }
-    if {$low <= 2 && $high >= 4} { square m3 [ongrid $x] [ongrid $y] 0.25 }
-}
-
-proc hrun {layer y x1 x2 {half 0.19}} {
-    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
-}
-
-proc vrun {layer x y1 y2 {half 0.21}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
-}
+# ---------------------------------------------------------------- wiring helpers
 
 # m2 bar at y with via1 on every listed strip, stretched to x1 and x2 if given
 proc m2bar {y xs args} {
@@ -62,38 +27,9 @@ proc spine {x y1 low y2} {
 
 proc bus {y x1 x2} { hrun m4 $y $x1 $x2 0.21 }
 
-proc pin {name layer x y {port 1}} {
-    box [um [expr {$x - 0.05}]] [um [expr {$y - 0.05}]] [um [expr {$x + 0.05}]] [um [expr {$y + 0.05}]]
-    label $name FreeSans 0.3 0 0 0 c $layer
-    if {$port} { port make }
-}
-
 # ---------------------------------------------------------------- device helpers
-# A cell is placed by the lower-left corner of its bounding box. Resistors are
-# turned a quarter clockwise, so unit 0 lies on top and the local top end on
-# the right.
-
-proc place {name type x y turn args} {
-    global cx cy
-    box [um $x] [um $y] [um $x] [um $y]
-    magic::gencell sky130::$type $name {*}$args
-    select cell $name
-    if {$turn} { rotate 90 }
-    move to [um $x] [um $y]
-    lassign [box values] x1 y1 x2 y2
-    set cx($name) [expr {($x1 + $x2) * 0.0025}]
-    set cy($name) [expr {($y1 + $y2) * 0.0025}]
-    select clear
-}
-
-proc fet {name model x y w l nf args} {
-    global pitch fingers width gateoff
-    place $name sky130_fd_pr__$model $x $y 0 w $w l $l nf $nf {*}$args
-    set pitch($name)   [expr {$l + 0.29}]
-    set fingers($name) $nf
-    set width($name)   $w
-    set gateoff($name) [expr {[string match pfet* $model] ? 0.32 : 0.275}]
-}
+# Resistors are turned a quarter clockwise, so unit 0 lies on top and the
+# local top end on the right.
 
 # resistor array, turned (1) or upright (0)
 proc resistor {name x y turn l nx args} {
@@ -105,12 +41,6 @@ proc resistor {name x y turn l nx args} {
 
 proc res {name x y l nx args} { resistor $name $x $y 1 $l $nx {*}$args }
 
-# strip (source or drain contact) i of a transistor
-proc sx {name i} {
-    global cx pitch fingers
-    expr {$cx($name) + ($i - $fingers($name) / 2.0) * $pitch($name)}
-}
-
 proc strips {name indices} {
     set xs {}
     foreach i $indices { lappend xs [sx $name $i] }
@@ -121,12 +51,6 @@ proc xc {name} { global cx; return $cx($name) }
 proc yc {name} { global cy; return $cy($name) }
 
 proc yrel {name dy} { global cy; expr {$cy($name) + $dy} }
-
-# gate contact row, side 1 on top and -1 below
-proc gy {name {side 1}} {
-    global cy width gateoff
-    expr {$cy($name) + $side * ($width($name) / 2.0 + $gateoff($name))}
-}
 
 proc gatebar {first last {side 1}} {
     global fingers
@@ -145,20 +69,6 @@ proc gatespine {name x ybus {side 1}} {
     set y [gatetap $name $x 3 $side]
     vrun m3 $x $y $ybus
     cut 3 $x $ybus
-}
-
-# ring line of a cell: 1 top, -1 bottom, 2 right, -2 left
-proc ring {name side} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    set inset 0.265
-    switch -- $side {
-         1 { expr {$y2 * 0.005 - $inset} }
-        -1 { expr {$y1 * 0.005 + $inset} }
-         2 { expr {$x2 * 0.005 - $inset} }
-        -2 { expr {$x1 * 0.005 + $inset} }
-    }
 }
 
 # resistor unit k: y of its axis, x of its left and right contacts

@@ -12,17 +12,14 @@ load r2r_input
 select top cell
 edit
 
+source [file join [file dirname [info script]] draw.tcl]
+
 # ---------------------------------------------------------------- geometry
 
 # offsets of the generated cells (um): stripe offset, diffusion start, gate
 # pad start and end above the finger, cell width and height beyond nf*p and w
 set geometry(nfet) {0.03 0.13 0.29 0.52 0.29 0.57}
 set geometry(pfet) {0.21 0.31 0.515 0.745 0.65 0.81}
-
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
 
 proc via1 {x y} {
     rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -34,12 +31,6 @@ proc via2 {x y} {
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
-}
-
-proc label_port {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name FreeSans 0.3 0 0 0 c $layer
-    port make
 }
 
 # ---------------------------------------------------------------- units
@@ -319,23 +310,23 @@ foreach net $n_gate nx $n_gate_x px $p_gate_x y {40.0 41.5 43.0 44.5} {
 
 # ---------------------------------------------------------------- ports
 
-label_port vss     m1 0 0 1.0 1.0
-label_port vdd     m1 275.5 0 276.5 1.0
+pin vss m1 0.5 0.5
+pin vdd m1 276.0 0.5
 foreach net $n_gate x $n_gate_x {
-    label_port $net m2 [expr {$x - 0.2}] 30.0 [expr {$x + 0.2}] 30.4
+    pin $net m2 $x 30.2
 }
 foreach net {dna dnb rna rnb} {
     set x [lindex $n_sd_x [lsearch $n_sd $net]]
     set y [dict get $upper $net]
-    label_port $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pin $net m3 $x $y
 }
 foreach net {dpa dpb rpa rpb} {
     set x [lindex $p_sd_x [lsearch $p_sd $net]]
     set y [dict get [lindex $rows 1 3] $net]
-    label_port $net m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pin $net m3 $x $y
 }
-label_port vctl_n m2 97.8 10.0 98.2 10.4
-label_port vctl_p m2 104.8 10.0 105.2 10.4
+pin vctl_n m2 98.0 10.2
+pin vctl_p m2 105.0 10.2
 
 select top cell
 save r2r_input
