@@ -68,7 +68,7 @@ $(BUILD)/gates/r2r_ctrl.spice: $(FLOW_OUT)/6_final.v r2r/gates.py | $(VENV)/read
 MAGIC     ?= magic
 KLAYOUT   ?= klayout
 MAGICRC   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DRAWN     := r2r_input r2r_classab r2r_gmloop
+DRAWN     := r2r_input r2r_classab r2r_gmloop r2r_bias r2r_fbnet
 LAYOUT    := $(BUILD)/layout
 
 layout: $(DRAWN:%=$(LAYOUT)/%.gds)
@@ -122,7 +122,7 @@ pytest: python-packages
 # leave idle. Each may take every core; the machine shares them out. Only
 # SIGNOFF PASS is signed off; SIGNOFF OPEN means that every miss is on the
 # pending list, which is printed with the runs.
-CONFIGS  := r2r_driver r2r_saturation r2r_crossings r2r_input r2r_classab r2r_gmloop
+CONFIGS  := r2r_driver r2r_saturation r2r_crossings r2r_input r2r_classab r2r_gmloop r2r_bias r2r_fbnet
 JOBS     ?= $(shell nproc)
 
 signoff: rtl gates extract python-packages

@@ -93,10 +93,4 @@ xmb20 vbp_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as
 xmb21 vbn_dv vbp_dv vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=8 nf=4 ad=9.28 as=13.92 pd=68.64 ps=102.96
 xmb22 vbn_dv vbn_dv vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=4.64 as=6.96 pd=34.32 ps=51.48
 
-* wire loads (estimates)
-cwvcp vcp vss 20f
-cwvcn vcn vss 20f
-cwabn vabn vss 20f
-cwabp vabp vss 20f
-
 .ends r2r_bias

@@ -19,9 +19,9 @@
 xctrl   vdd vss clk rst_n gain1 gain0 sel2 sel1 sel0 r2r_ctrl
 xcore   vdd vss inp out ibias sel2 sel1 sel0 vinn vinn vint vint r2r_analog
 
-* select lines to the switch drivers (estimates)
-cwsel2  sel2 vss 10f
-cwsel1  sel1 vss 10f
-cwsel0  sel0 vss 10f
+* select lines to the switch drivers, from the floorplan
+cwsel2  sel2 vss 3.3f  $ 19 um
+cwsel1  sel1 vss 3.5f  $ 20 um
+cwsel0  sel0 vss 3.9f  $ 22 um
 
 .ends r2r_driver

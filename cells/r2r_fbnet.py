@@ -77,9 +77,6 @@ NOTES = {
     'sn_foot': [
         'the sense tap only sets the replica centre, 50 Ohm is ample',
     ],
-    'wire': [
-        'wire load estimates, replace after extraction',
-    ],
 }
 
 RW, RL = 2.85, 20.7
@@ -176,14 +173,6 @@ for key, node in (("fb_foot", "fb_foot"), ("sn_foot", "sense_foot")):
     o(mos(f"x{key}", node, "foot", "vss", "vss", model, w, nf, l))
     o("")
 
-o(title("wire loads"))
-o("")
-for line in NOTES.get("wire", []):
-    o("* " + line)
-for node, c in (("out", "20f"), ("vinn", "10f"), ("vsense", "10f"), ("fb_half", "5f"),
-                ("fb_quarter", "5f"), ("sense_half", "5f"), ("sense_quarter", "5f")):
-    o(f"{'cw_' + node:<17} {node:<14} vss  {c:>4}")
-o("")
 o(".ends r2r_fbnet")
 target = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).with_suffix(".spice")
 target.write_text("\n".join(out) + "\n")

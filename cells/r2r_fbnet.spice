@@ -130,15 +130,4 @@ xfb_foot     fb_foot        foot      vss            vss  sky130_fd_pr__nfet_01v
 * the sense tap only sets the replica centre, 50 Ohm is ample
 xsn_foot     sense_foot     foot      vss            vss  sky130_fd_pr__nfet_01v8      w=10   l=0.15 nf=2  ad=1.45   as=2.9    pd=10.58 ps=21.16
 
-* ---------------------------------------------------------------- wire loads
-
-* wire load estimates, replace after extraction
-cw_out            out            vss   20f
-cw_vinn           vinn           vss   10f
-cw_vsense         vsense         vss   10f
-cw_fb_half        fb_half        vss    5f
-cw_fb_quarter     fb_quarter     vss    5f
-cw_sense_half     sense_half     vss    5f
-cw_sense_quarter  sense_quarter  vss    5f
-
 .ends r2r_fbnet

@@ -66,10 +66,11 @@ proc place {name type x y turn args} {
 
 # A transistor of nf fingers of w each: its strips sit l + 0.29 apart, and
 # its gate contact row 0.32 (pfet) or 0.275 um (nfet) beyond the diffusion.
+# At l = 0.15 the generator spaces the fingers of nf >= 2 by 0.48 um.
 proc fet {name model x y w l nf args} {
     global pitch fingers width gateoff
     place $name sky130_fd_pr__$model $x $y 0 w $w l $l nf $nf {*}$args
-    set pitch($name)   [expr {$l + 0.29}]
+    set pitch($name)   [expr {$nf > 1 ? max($l + 0.29, 0.48) : $l + 0.29}]
     set fingers($name) $nf
     set width($name)   $w
     set gateoff($name) [expr {[string match pfet* $model] ? 0.32 : 0.275}]
