@@ -19,7 +19,7 @@ export PATH        := $(VENV)/bin:$(PATH)
 RTL_OUT  := $(BUILD)/rtl
 RTL_SRC  := rtl/r2r_ctrl.sv rtl/r2r_ctrl_cosim.sv
 
-.PHONY: all rtl logic-bench flow gates layout extract layout-png sim test pytest signoff budget crossings model-records python-packages clean
+.PHONY: all rtl logic-bench flow gates layout extract layout-png floorplan sim test pytest signoff budget crossings model-records python-packages clean
 
 all: rtl gates
 
@@ -94,6 +94,10 @@ $(MERGED)/%.spice: $(LAYOUT)/%.gds r2r/fingers.py | $(VENV)/ready
 # pictures for the documents, committed
 layout-png: layout
 	for cell in $(DRAWN); do $(KLAYOUT) -zz -r layout/png.py -rd gds=$(LAYOUT)/$$cell.gds -rd png=doc/$${cell}_layout.png; done
+
+# block placement, route lengths and the wire loads that r2r_analog takes
+floorplan: layout flow
+	$(KLAYOUT) -zz -r layout/floorplan.py -rd png=doc/r2r_floorplan.png
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

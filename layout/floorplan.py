@@ -1,14 +1,12 @@
 # ---------------------------------------------------------------------------
 # floorplan.py  block placement, route lengths and wire loads
 # ---------------------------------------------------------------------------
-# $PYTHON_EXE layout/floorplan.py [picture.png]
+# klayout -zz -r layout/floorplan.py [-rd png=doc/r2r_floorplan.png]
 
 import os
 import re
-import sys
 
-import klayout.db as db
-import klayout.lay as lay
+import pya as db
 
 BUILD = "build/layout"
 LOGIC = "build/flow/results/sky130hd/r2r_ctrl/base/6_final.gds"
@@ -97,7 +95,7 @@ def load_blocks(top_layout):
     for block, (x0, y0, mirrored) in PLACE.items():
         path = LOGIC if block == "r2r_ctrl" else os.path.join(BUILD, block + ".gds")
         if not os.path.exists(path):
-            sys.exit(f"floorplan: {path} is missing; run make layout (and make flow for the logic)")
+            raise RuntimeError(f"floorplan: {path} is missing; run make layout (and make flow for the logic)")
         layout = db.Layout()
         layout.read(path)
         cell = layout.top_cell()
@@ -139,7 +137,7 @@ def route(points):
 
 
 def main():
-    picture = sys.argv[1] if len(sys.argv) > 1 else None
+    picture = globals().get("png")
     layout = db.Layout()
     layout.dbu = 0.001
     top, ports = load_blocks(layout)
@@ -161,7 +159,7 @@ def main():
     for net, terminals in NETS:
         missing = [t for t in terminals if t not in ports]
         if missing:
-            sys.exit(f"floorplan: no port label {', '.join(missing)}")
+            raise RuntimeError(f"floorplan: no port label {', '.join(missing)}")
         segments, length = route([ports[t] for t in terminals])
         for a, b in segments:
             top.shapes(marker).insert(db.DPath([db.DPoint(*a), db.DPoint(*b)], 1.0))
@@ -169,7 +167,7 @@ def main():
 
     if picture:
         layout.write(os.path.join(BUILD, "r2r_floorplan.gds"))
-        view = lay.LayoutView()
+        view = db.LayoutView()
         view.load_layout(os.path.join(BUILD, "r2r_floorplan.gds"), 0)
         view.max_hier()
         view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))

@@ -114,8 +114,9 @@ def exponential(matrix):
     return result
 
 
-def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=1e-6, dt=20e-12, offset=0.0):
-    """Follower output after an input step at t = 0.
+def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=1e-6, dt=20e-12, offset=0.0,
+                  edge=0.0, input_tau=0.0):
+    """Follower output after a step of the source at t = 0.
 
     The first stage integrates the error at gain_bandwidth(t), clipped to the
     slew rate, and the non-dominant poles and zero of the fitted loop follow
@@ -126,8 +127,13 @@ def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=
     offset fades:
 
         dx/dt = clip(w_held (1 + (w_run / w_held - 1) y(t)) e, -SR, SR)
-        e = step - v_out
+        e = u - v_out
         out = v_out + offset (1 - y(t))
+
+    The source ramps over edge and reaches the pairs' gates u through the
+    source resistance and the input's capacitance, input_tau = R_s C_in:
+
+        du/dt = (ramp(t / edge) step - u) / input_tau
     """
     if slew_rate <= 0:
         raise ModelError("slew rate must be positive")
@@ -152,11 +158,15 @@ def step_response(held, running, step, slew_rate, recovery_time, recovery, stop=
     steps = int(round(stop / dt))
     time = np.arange(steps) * dt
     share = np.interp(time, recovery_time, recovery, left=0.0, right=recovery[-1])
+    ramp = np.clip(time / edge, 0.0, 1.0) if edge > 0 else np.ones(steps)
+    lag = math.exp(-dt / input_tau) if input_tau > 0 else 0.0
+    gate = 0.0
     state = np.zeros(order + 1)
     output = np.empty(steps)
     for k in range(steps):
+        gate = ramp[k] + (gate - ramp[k]) * lag
         v_out = held.g0 * state[1] + held.g1 * state[2]
-        rate = (1 + (ratio - 1) * share[k]) * (1.0 - v_out)
+        rate = (1 + (ratio - 1) * share[k]) * (gate - v_out)
         rate = min(max(rate, -slew), slew)
         state = transition @ state + drive * rate
         output[k] = v_out
@@ -171,6 +181,21 @@ def settling_time(time, output, step, band=1e-3):
     if outside[-1] == len(output) - 1:
         raise ModelError("the model has not settled by the end of its run")
     return float(time[outside[-1] + 1])
+
+
+def input_time_constant(frequency, transfer, unity_hz, above=10.0):
+    """R_s C_in of the input, from the phase of v(inp) / v(src) at above times
+    the loop's unity-gain frequency, where the loop no longer bootstraps the
+    pairs' gates and the gate capacitance is seen whole."""
+    frequency = np.asarray(frequency, dtype=float)
+    phase = np.unwrap(np.angle(np.asarray(transfer, dtype=complex)))
+    at = above * unity_hz
+    if not frequency[0] <= at <= frequency[-1]:
+        raise ModelError(f"the input's transfer does not reach {at:.3g} Hz")
+    lag = -float(np.interp(math.log(at), np.log(frequency), phase))
+    if not 0 < lag < math.pi / 2:
+        raise ModelError(f"the input's phase at {at:.3g} Hz is not that of one pole")
+    return math.tan(lag) / (2 * math.pi * at)
 
 
 def recovery_share(control_time, controls, start_levels, end_levels, least=1e-3):

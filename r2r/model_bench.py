@@ -19,6 +19,7 @@ DECKS = ROOT / "benches"
 LEVELS = (0.15, 0.65, 1.15, 1.65)
 STARTS = (0.15, 0.65, 1.15)
 STEP = 0.5
+EDGE = 1e-9
 NOISE_LEVEL = 0.9
 SOURCE_OHM = 1e3
 
@@ -105,18 +106,21 @@ OPERATING = ("v(vgate)", "v(out)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.d
 
 
 def running_loop(runner, level):
-    """Operating point, fitted loop and low-frequency loop gain with the gm
-    loop running."""
+    """Operating point, fitted loop, low-frequency loop gain and the input's
+    time constant with the gm loop running."""
     folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
     point = {name: printed(folder, name) for name in OPERATING}
     frequency, gain = loop_gain(folder)
-    return point, model.fit_loop(frequency, gain), abs(gain[0])
+    fitted = model.fit_loop(frequency, gain)
+    frequency, real, imaginary = record(folder, "input.dat", ["frequency", "hr", "hi"])
+    input_tau = model.input_time_constant(frequency, real + 1j * imaginary, fitted.unity_hz)
+    return point, fitted, abs(gain[0]), input_tau
 
 
 def step_parameters(runner, loops, start, stop):
     """Held loop, its output offset, slew rate and gm loop recovery of one step."""
-    begin, _, _ = loops[start]
-    end, _, _ = loops[stop]
+    begin = loops[start][0]
+    end = loops[stop][0]
     tag = f"{start}_{stop}"
 
     folder = runner.run(f"held_{tag}", "model/loop.sp", vcm=stop, hold=1, vgate_hold=begin["v(vgate)"],
@@ -147,9 +151,12 @@ def step_parameters(runner, loops, start, stop):
 
 
 def modelled_step(runner, loops, first, second):
-    """The model's output over the step from first to second, and its slew rate."""
+    """The model's output over the step from first to second, and its slew
+    rate. The source's edge is that of the transistors' step deck, and the
+    input's time constant that at the start level."""
     held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-    time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share, offset=offset)
+    time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share, offset=offset,
+                                    edge=EDGE, input_tau=loops[first][3])
     return time, out, slew_rate
 
 
@@ -194,7 +201,7 @@ def open_loop(runner, loops, setting, level, ratio):
     """Open-loop gain A0 = L(0) / beta and the DC current through the switch,
     with out at level."""
     if setting == 1:
-        point, _, low_frequency = loops[level]
+        point, _, low_frequency, _ = loops[level]
         return low_frequency, point["i(vinj)"]
     folder = runner.run(f"loop_gain{setting}_{level}", "model/loop.sp", vcm=level / setting, gain=setting)
     return abs(loop_gain(folder)[1][0]) / ratio, printed(folder, "i(vinj)")
@@ -226,7 +233,7 @@ def gain(runner, loops, figures):
 
 def noise(runner, loops, temperature_c, figures):
     """Needs the gain-1 switch resistance that gain() has put in figures."""
-    point, _, _ = loops[NOISE_LEVEL]
+    point = loops[NOISE_LEVEL][0]
     levels = {name: point[f"v(xdut.{name})"] for name in
               ("dna", "dnb", "dpa", "dpb", "rna", "rnb", "rpa", "rpb", "va", "vb", "vctl_n", "vctl_p")}
     folder = runner.run("stages", "model/stages.sp", vcm=NOISE_LEVEL, **levels)

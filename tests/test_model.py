@@ -83,6 +83,35 @@ def test_held_loop_on_a_resonance_is_fitted_over_the_narrower_band():
     assert np.max(np.abs(np.log(loop.response(frequency[band]) / gain[band]))) <= 0.25
 
 
+def test_source_edge_delays_a_single_pole_follower():
+    # a ramp of T into w / (s + w) leaves e^(-wt) (e^(wT) - 1) / (wT) to settle
+    loop = follower(10e6)
+    w, edge = 2 * math.pi * 10e6, 4e-9
+    time, sharp = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0])
+    time, ramped = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], edge=edge)
+    later = math.log((math.exp(w * edge) - 1) / (w * edge)) / w
+    assert model.settling_time(time, ramped, 0.5) - model.settling_time(time, sharp, 0.5) == \
+        pytest.approx(later, abs=0.1e-9)
+
+
+def test_input_lag_of_a_single_pole_follower():
+    # an RC of tau before w / (s + w): 1 - (tau e^(-t/tau) - e^(-wt) / w) / (tau - 1 / w)
+    loop = follower(10e6)
+    w, tau = 2 * math.pi * 10e6, 5e-9
+    time, out = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], input_tau=tau)
+    for t in (20e-9, 50e-9, 100e-9):
+        expected = 0.5 * (1 - (tau * math.exp(-t / tau) - math.exp(-w * t) / w) / (tau - 1 / w))
+        assert np.interp(t, time, out) == pytest.approx(expected, abs=2e-3)
+
+
+def test_input_time_constant_of_an_rc():
+    frequency = np.logspace(5, 9, 81)
+    transfer = 1 / (1 + 2j * math.pi * frequency * 1.5e-9)
+    assert model.input_time_constant(frequency, transfer, 15e6) == pytest.approx(1.5e-9, rel=1e-3)
+    with pytest.raises(model.ModelError):
+        model.input_time_constant(frequency, transfer, 150e6)
+
+
 def test_unsettled_model_is_an_error():
     loop = follower(1e6)
     time, out = model.step_response(loop, loop, 0.5, 1e12, [0, 1e-6], [0, 0], stop=200e-9)

@@ -10,11 +10,11 @@
 * of its way after 100 ns (84 of 233 mV at ff_hot from 0.65 to 1.15 V).
 
 .param vdd = 1.8  vcm = 0.9  gain = 1  hold = 0  vgate_hold = 0.9  vctlp_hold = 1.5
-.param acv = 1  aci = 0
+.param acv = 1  aci = 0  acs = 0
 
 vdd   vdd 0 {vdd}
 ibias vdd ibias 10u
-vsrc  src 0 {vcm}
+vsrc  src 0 dc {vcm} ac {acs}
 rsrc  src inp 1k
 
 vsel0 sel0 0 {gain == 1 ? vdd : 0}
@@ -69,6 +69,15 @@ let ixi = imag(ix)
 let iyr = real(iy)
 let iyi = imag(iy)
 wrdata iinj.dat ixr ixi iyr iyi
+
+* the source's path to the pairs' gates, v(inp) / v(src)
+alterparam aci = 0
+alterparam acs = 1
+reset
+ac dec 20 1 1g
+let hr = real(v(inp))
+let hi = imag(v(inp))
+wrdata input.dat hr hi
 .endc
 
 .end
