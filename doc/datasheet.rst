@@ -150,9 +150,14 @@ The curves are drawn by ``make datasheet`` from the same run records as the tabl
 6. Layout and area
 ==================
 
-The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block from the kit's device generators, and every run of the driver simulates it from its extracted netlist (capacitance only), with the parallel fingers of each transistor merged into one device. The bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads.
+Every analog block is drawn by one Magic script from the kit's device generators, and every run of the driver simulates the five blocks from their extracted netlists (capacitance only), with the parallel fingers of each transistor merged into one device. The wiring between the blocks is not drawn. Its loads come from a floorplan of the five blocks and the routed logic, as route length times the kit's capacitance per um of metal3 over metal2 (design notes, section 58).
 
 .. include:: datasheet_area.rst
+
+.. figure:: r2r_floorplan.png
+   :width: 500px
+
+   Floorplan of the five blocks and r2r_ctrl (upper left), with the routes between them in yellow, from ``make floorplan``. The outline is 276.6 by 288.7 um.
 
 The input block holds the nmos and the pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, with the tails interdigitated beside them.
 
@@ -174,6 +179,20 @@ R_ref, the dV resistor units and the pair of T2 are interleaved with dummies in 
    :width: 600px
 
    r2r_gmloop, drawn from the GDS that ``make layout`` builds.
+
+The bias block keeps the ibias mirror in one row with its diode in the middle and dummies at both ends, the pmos references in a symmetric row, the vdd / 2 divider's two resistors as one interleaved row of eight units, and every resistor between dummies.
+
+.. figure:: r2r_bias_layout.png
+   :width: 500px
+
+   r2r_bias, drawn from the GDS that ``make layout`` builds.
+
+The gain network draws both strings as five columns of equal 2.85 um segments, each 5 kOhm unit as two segments placed symmetrically about its column's centre row, with dummies at both ends of every column. The feedback string takes the middle column and the sense string the four around it, so every tap has its centroid at the array's centre. The gain-1 switch runs along the bottom edge under the vinn and out ports.
+
+.. figure:: r2r_fbnet_layout.png
+   :width: 450px
+
+   r2r_fbnet, drawn from the GDS that ``make layout`` builds.
 
 7. Application notes
 ====================

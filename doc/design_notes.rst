@@ -689,3 +689,136 @@ The settling time to a 1 mV band of a response that rings steps from one ring pe
 =====================================
 
 At ss_rclow_hot the held loop of the step from 0.15 V (tails at their 0.15 V currents, pairs at 0.65 V) has a loop gain near 1 from 37 to 75 MHz and first crosses 0 dB on a resonance at 75 MHz. The fit over 0.1 to 3 times that frequency then reached 225 MHz, and neither two nor three non-dominant poles came within 0.44 neper, so the model bench gave no figure there. Where the wide band misses, the fit now tries 0.1 to 2 times the crossing, where three poles fit within 0.11 neper. The model then settles that step in 251 ns against the transistors' 261 ns (``signoff sim`` of the model bench at ss_rclow_hot on commit 9e44163). The recorded loop is a test case of the model's tests. No fit at the four corners of CI changed: each met the bound over the wide band.
+
+58. Floorplan and wire loads
+============================
+
+The wire loads between the blocks were guesses of 10 to 40 fF until every block was drawn. layout/floorplan.py (``make floorplan``) places the five drawn blocks and the routed logic from their own GDS files, reads every port label, and runs each net between blocks as one trunk with a drop from each terminal, horizontal or vertical at the median of its terminals, whichever is shorter. The load is the length times 0.174 fF/um, the kit's figure for a 0.4 um metal3 wire over metal2 (area 86.19 aF/um2 and fringe 69.85 aF/um a side, from the nominal extraction style of the kit's Magic technology file). Routes cross the blocks' own metal, so the figure over metal2 is used for the whole length, against 0.087 fF/um over field.
+
+The placement follows the short nets. The gm loop sits below the input block, mirrored, so that its tail-control ports face the tails of the input block, and the bias block beside it. The gain network sits above the input block at the middle, so that its vinn port lies 65 um above the pairs' vinn label, with the summing stage to its right and the logic to its left beside the select inputs. The picture is doc/r2r_floorplan.png, from ``make floorplan`` on commit 9f5514a.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 10 10 10
+
+   * - Block
+     - x (um)
+     - y (um)
+     - Width (um)
+     - Height (um)
+     - Area (um2)
+   * - r2r_gmloop (mirrored)
+     - 0
+     - 0
+     - 187.1
+     - 107.2
+     - 20054
+   * - r2r_bias (mirrored)
+     - 189.0
+     - 0
+     - 87.6
+     - 65.8
+     - 5763
+   * - r2r_input
+     - 0
+     - 110.0
+     - 276.5
+     - 92.0
+     - 25438
+   * - r2r_ctrl
+     - 0
+     - 205.0
+     - 60.0
+     - 60.0
+     - 3600
+   * - r2r_fbnet
+     - 62.0
+     - 205.0
+     - 80.9
+     - 83.7
+     - 6764
+   * - r2r_classab
+     - 145.0
+     - 205.0
+     - 63.3
+     - 80.9
+     - 5118
+
+The blocks cover 66737 um2 inside an outline of 276.6 by 288.7 um (0.0798 mm2). The loads that r2r_analog and r2r_driver now carry are given below with their route lengths; vinn's route is split evenly between vinn and vfb, which r2r_driver joins. The gm sweep bench, which wires the blocks itself, carries the same loads.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10
+
+   * - Net
+     - Length (um)
+     - Load (fF)
+     - Estimate before (fF)
+   * - vinn (vinn and vfb)
+     - 72
+     - 12.6
+     - 30
+   * - vsense
+     - 153
+     - 26.6
+     - 20
+   * - out
+     - 150
+     - 26.2
+     - 40
+   * - inp
+     - 94
+     - 16.4
+     - 30
+   * - dna, dnb
+     - 276, 294
+     - 48.2, 51.2
+     - 15
+   * - dpa, dpb
+     - 166, 169
+     - 29.0, 29.4
+     - 15
+   * - rna, rnb, rpa, rpb
+     - 210 to 218
+     - 36.5 to 38.0
+     - 15
+   * - va, vb
+     - 83, 67
+     - 14.5, 11.7
+     - none
+   * - vctl_n, vctl_p
+     - 24, 25
+     - 4.2, 4.4
+     - none
+   * - ibias, vbp, vt2, vcl_lo, vcl_hi, vbp_dv, vbn_dv
+     - 52 to 177
+     - 9.0 to 30.8
+     - none
+   * - vcp, vcn, vabn, vabp, vfcn, vfcp
+     - 280 to 369
+     - 48.7 to 64.2
+     - 20 on the first four, in r2r_bias
+   * - sel0, sel1, sel2
+     - 19 to 22
+     - 3.3 to 3.9
+     - 10
+
+The main drain lines leave the input arrays at their outer ends (the nmos drains on the left, the pmos drains on the right), so one pair of them must cross the block to the summing stage, and dna and dnb are the longest analog routes at 48 to 51 fF. The loads inside the gain network (10 fF on vinn, 20 fF on out, 10 fF on vsense and 5 fF on each tap) and inside the bias block are gone, since both blocks are now extracted with their own wiring: 44 fF on vinn, 63 fF on out and 23 fF on vsense in the gain network, 654 fF in all.
+
+59. Finger width of the ibias mirror
+====================================
+
+The first drawing of r2r_bias split the ibias diode xmb0 and its copies (xmb1, xmb3, xmb17, xmb19, xmb29) into 1 um fingers, to interdigitate them as equal units. On the extracted block the currents that the gm loop's copies draw moved: the T2 tail copy carried 11.50 uA at tt and 12.85 uA at ss_cold against 9.75 and 9.70 uA on the schematic, and the dV chain 2.12 against 1.80 uA at tt (runs of a copy of the block's bench with those copies loading it). The copies in r2r_gmloop (xq9, xq10, xq30 and xq32) are single 4 um fingers, and the kit's threshold moves with finger width, so a 1 um diode no longer matches a 4 um copy. The ibias mirror now keeps the schematic's single 4 um and 2 um fingers, with the diode in the middle of its row, the mirror pairs xmb3 and xmb17, xmb1 and xmb29 on either side of it and dummies at both ends, and the vbp mirror keeps its 4 um fingers in a symmetric row. The extracted currents then match the schematic's.
+
+60. Model agreement after the bias block and gain network were drawn
+====================================================================
+
+With r2r_bias and r2r_fbnet extracted and the floorplan's wire loads, the model bench's agreement at ff_hot went from 7.90 % (CI run of commit 9c350bf) to 15.01 % (``signoff sim`` of the model bench at ff_hot on commit 9f5514a), just over its limit of 15 %. The transistors barely moved: from 1.15 V the rise settles in 88.9 against 87.7 ns and the fall from 1.65 V in 83.2 against 84.2 ns. The model's fall from 1.65 V went from 80.8 to 72.9 ns and its rise from 69.2 to 75.6 ns. Each run's parameters were swapped into the other's one at a time: only the held loop's fit moves the result (72.9 to 80.8 ns and back), and it moved because its second non-dominant coefficient fell from 0.053 to 0.043 with the loop otherwise the same (14.15 against 14.11 MHz, 67.0 against 66.8 deg). That coefficient sets how much of a 1 mV tail the modelled step keeps 10 ns after its slew, and the agreement takes the slower of each pair of steps, so in the CI run of commit ec06561 the fall (80.8 ns) hid the rise's 21 % (69.2 against 87.7 ns).
+
+The transistors' rise from 1.15 V dips 1.3 mV below its final value 15 to 25 ns after its slew ends, while both fold nodes return from their slew levels (45 mV on dna, 37 mV on dpa) with a 0.6 mV overshoot. The model has no such term. Three changes were tried. The first two were computed from the recorded block runs of this run and of the CI run of commit ec06561 at the other corners, and from the crossings' records of commit 9e44163, with only the fit's band changed:
+
+1. The loop fits over 0.1 to 2 times crossover: ff_hot 6.0 %, but ss_cold 15.3 % (its rise from 0.15 V went from 90 to 254 ns). Not kept.
+2. The loop fits over 0.1 to 5 times crossover, where three non-dominant poles come out stable: every corner within 8.3 %, but ff_low_hot went from 14.6 to 16.8 % and ss_rclow_cold found no stable fit. A band picked on the judged records that fails on the crossings is not a better model. Not kept.
+3. The source's edge and the input's lag. The transistors' step deck drives inp through 1 kOhm with a 1 ns edge, and inp follows with a time constant near 1.7 ns, while the model stepped the pairs' gates at once. The running loop deck now also writes v(inp) / v(src), the model takes R_s C_in from its phase at ten times crossover (1.67 to 1.80 ns at ff_hot) and ramps and lags its input by them. A slewing step is little delayed, because the first stage saturates once the error passes about 90 mV: ff_hot reads 14.42 % (``signoff sim`` of the model bench at ff_hot on commit d716f09), the rise from 1.15 V 76.1 against 88.9 ns. Kept, since it is part of the step that the transistors see.
+
+The row is met at ff_hot with 0.6 % to spare. A term for the fold nodes' return after a slew, with its size and time constant from the open-loop slew run, is the next step for the model.

@@ -19,7 +19,11 @@ from r2r import measure, post
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot", "ff_hot_1v71")
 COMMON_MODES = ("0.15", "0.9", "1.65")
-DRAWN = ("r2r_input", "r2r_classab", "r2r_gmloop")
+# area of the 130 nm design of Design of a Rail-to-Rail Folded Cascode
+# Amplifier with Transconductance Feedback Circuit, section III, Table II
+REFERENCE_UM2 = 23100
+
+DRAWN = ("r2r_input", "r2r_classab", "r2r_gmloop", "r2r_bias", "r2r_fbnet")
 LAYOUT_PICTURES = tuple(f"{cell}_layout.png" for cell in DRAWN)
 
 # the middle point of each sweep gives the typical figure
@@ -810,6 +814,10 @@ def area_text(command, blocks):
     text += list_table(lines + [["total", f"{total:.0f}", "", "", "", ""]],
                        ["Block", "Area (um2)", "Wiring (fF)", "DRC", "LVS", "Verdict of its run"],
                        [12, 10, 10, 6, 36, 16])
+    text += (f"\nThe blocks add up to {total / 1e6:.4f} mm2, {total / REFERENCE_UM2:.1f} times the "
+             f"{REFERENCE_UM2 / 1e6:.4f} mm2 of the 130 nm amplifier with transconductance feedback in "
+             "Design of a Rail-to-Rail Folded Cascode Amplifier with Transconductance Feedback Circuit, "
+             "section III and Table II.\n")
     text += f"\nThe figures were taken from the blocks' own ``signoff run`` folders in {shown(blocks)}.\n"
     return text
 
