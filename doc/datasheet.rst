@@ -105,7 +105,7 @@ Unless a row says otherwise, the driver runs at gain 1 with inp fed through 1 kO
 4.1 Corner crossings
 --------------------
 
-The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the core blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 9e44163, whose circuit is the one of this datasheet. Every other row's crossings lie within the columns above. CI judges the gain-1 phase margin, the unity-gain bandwidth and the supply rejection at these crossings too, in a configuration of their own, and gave the same figures in the run of commit 9c350bf. The model's settling agreement at two slow crossings is an open item.
+The minimum and maximum columns cover the four sign-off corners. The specified ranges also allow crossings of supply, temperature and passives that none of them hits, and ``make crossings`` runs every per-corner row there with the five blocks extracted (design notes, section 27). The table below gives the worst crossing of each row where it falls outside the columns above, from that run on commit 77bf9b6, whose circuit is the one of this datasheet. Every other row's crossings lie within the columns above. CI judges the gain-1 phase margin, the unity-gain bandwidth and the supply rejection at these crossings too, in a configuration of their own, and gave the same figures. The model's settling agreement at one slow crossing is an open item.
 
 .. list-table::
    :header-rows: 1
@@ -121,24 +121,24 @@ The minimum and maximum columns cover the four sign-off corners. The specified r
      - ss, 1.71 V, 105 C, low R and C, 1.65 V
    * - settling to 1 mV, 0.5 V step
      - at most 400 ns
-     - 285 ns
+     - 292 ns
      - ss, 1.71 V, -40 C, low R and C, from 0.15 V
    * - loop-gain phase margin at gains 2 and 4
      - at least 45 deg
-     - 58.2 deg
+     - 57.1 deg
      - ss, 1.71 V, 105 C, low R and C, gain 2
    * - function at every corner
      - at most 10 mV
-     - 5.02 mV
+     - 4.88 mV
      - ff, 1.71 V, 105 C, low R and C, gain 4 at 1.5 V
    * - gm variation at gains 2 and 4
      - at most 10 %
-     - 4.14 %
+     - 4.16 %
      - ff, 1.71 V, -40 C, high R and C, gain 2
    * - model settling agreement
      - at most 15 %
-     - 16.6 %
-     - ss, 1.71 V, -40 C, low R and C (16.0 % at 105 C), open
+     - 15.9 %
+     - ss, 1.71 V, 105 C, low R and C, open
 
 5. Typical curves
 =================

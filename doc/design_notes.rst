@@ -822,3 +822,81 @@ The transistors' rise from 1.15 V dips 1.3 mV below its final value 15 to 25 ns 
 3. The source's edge and the input's lag. The transistors' step deck drives inp through 1 kOhm with a 1 ns edge, and inp follows with a time constant near 1.7 ns, while the model stepped the pairs' gates at once. The running loop deck now also writes v(inp) / v(src), the model takes R_s C_in from its phase at ten times crossover (1.67 to 1.80 ns at ff_hot) and ramps and lags its input by them. A slewing step is little delayed, because the first stage saturates once the error passes about 90 mV: ff_hot reads 14.42 % (``signoff sim`` of the model bench at ff_hot on commit d716f09), the rise from 1.15 V 76.1 against 88.9 ns. Kept, since it is part of the step that the transistors see.
 
 The row is met at ff_hot with 0.6 % to spare. A term for the fold nodes' return after a slew, with its size and time constant from the open-loop slew run, is the next step for the model.
+
+61. What drawing the bias block and gain network moved
+======================================================
+
+With r2r_bias and r2r_fbnet extracted, their internal wire estimates gone and the floorplan's loads between the blocks (note 58), the CI run of commit d716f09 moved the driver's figures against the CI run of commit 9c350bf, whose bias block and gain network were schematic with estimated loads, as the table gives. Each figure is the worst over the four corners and the common modes or gains that the row names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 32
+
+   * - Row
+     - Before
+     - After
+     - Where (after)
+   * - least unity-gain bandwidth
+     - 8.81 MHz
+     - 8.78 MHz
+     - ff_hot_1v71, 1.65 V
+   * - least phase margin at gain 1
+     - 64.2 deg
+     - 64.0 deg
+     - ff_hot, 1.65 V
+   * - least gain-2 and gain-4 loop margin
+     - 59.1 deg
+     - 58.0 deg
+     - ff_hot, gain 2
+   * - least gm loop margin
+     - 57.9 deg
+     - 57.9 deg
+     - ff_hot, 0.9 V
+   * - slowest settling
+     - 221 ns
+     - 221 ns
+     - ss_cold, from 0.15 V
+   * - settling at ff_hot
+     - 130 ns
+     - 141 ns
+     - from 0.15 V
+   * - slowest start-up
+     - 3.40 us
+     - 3.42 us
+     - ss_cold
+   * - worst noise at 1 MHz
+     - 27.4 nV/rtHz
+     - 27.4 nV/rtHz
+     - ff_hot_1v71, 1.65 V
+   * - offset sigma
+     - 3.19 mV
+     - 3.20 mV
+     - tt, 1.65 V
+   * - worst gm variation
+     - 4.99 %
+     - 4.99 %
+     - ff_hot
+   * - worst gm mismatch sample
+     - 7.58 %
+     - 7.84 %
+     - ff_hot, sample 6
+   * - worst function level
+     - 4.90 mV
+     - 4.77 mV
+     - ff_hot, gain 4 at 1.5 V
+   * - least supply rejection
+     - 53.5 dB
+     - 53.4 dB
+     - ff_hot_1v71, 1.65 V
+   * - model settling agreement
+     - 7.90 %
+     - 14.4 %
+     - ff_hot (note 60)
+   * - distortion at gain 2 (stretch)
+     - -43.1 dBc
+     - -43.0 dBc
+     - tt
+
+The loop margins lose a degree at most. The gain network's extracted wiring puts 44 fF on vinn and 63 fF on out, against the 10 and 20 fF estimated inside it, and the floorplan's route to vinn (12.6 fF) replaces 30 fF estimated between the blocks, so vinn carries about 57 against 40 fF of wiring in all. The gain-1 switch reads 341 against 322 Ohm at ss_cold. The fold nodes carry 29 to 51 fF of route instead of 15 fF, which slows the settling from 0.15 V at ff_hot by 11 ns. The saturation configuration runs on the schematic and its DC rows did not move.
+
+At the crossings (``make crossings`` on commit 77bf9b6, five blocks extracted) the worst gain-1 margin stays 57.5 deg at ss_rclow_hot, the slowest settling rose from 285 to 292 ns (ss_rclow_cold, from 0.15 V), the gain-2 margin fell from 58.2 to 57.1 deg (ss_rclow_hot) and the worst function level fell from 5.02 to 4.88 mV (ff_low_hot). The model's agreement there now reads 14.7, 8.7, 15.9 and 6.3 % at ff_low_hot, ss_rclow_cold, ss_rclow_hot and ff_rchigh_cold, against 14.6, 16.6, 16.0 and 6.1 % before.

@@ -23,34 +23,18 @@ set padoff  6.1725
 
 # ---------------------------------------------------------------- device helpers
 
-proc bounds {name} {
-    select cell $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    list [expr {$x1 * 0.005}] [expr {$y1 * 0.005}] [expr {$x2 * 0.005}] [expr {$y2 * 0.005}]
-}
-
-# The strip pitch is read back from the cell, because at l = 0.15 the
-# generator spaces two or more fingers 0.48 um apart, not l + 0.29.
-proc device {name model x y w l nf args} {
-    global pitch
-    fet $name $model $x $y $w $l $nf {*}$args
-    lassign [bounds $name] x1 y1 x2 y2
-    set pitch($name) [expr {($x2 - $x1 - 1.67) / $nf}]
-}
-
 proc height {model w} {
     expr {$w + ([string match pfet* $model] ? 2.19 : 2.1)}
 }
 
 proc prow {name model x w l nf args} {
     global rail
-    device $name $model $x $rail $w $l $nf {*}$args
+    fet $name $model $x $rail $w $l $nf {*}$args
 }
 
 proc nrow {name model x w l nf args} {
     global band
-    device $name $model $x [expr {$band - [height $model $w]}] $w $l $nf {*}$args
+    fet $name $model $x [expr {$band - [height $model $w]}] $w $l $nf {*}$args
 }
 
 proc xc {name} { global cx; return $cx($name) }
@@ -276,8 +260,8 @@ jump 4 8 2 8 0.8
 # which keeps the corners clear.
 
 # gain-1 T, vinn half on the west
-device fb1_pi pfet_01v8_lvt 16.07 [expr {$rail - 5.19}] 3 0.35 40 viagt 100
-device fb1_p  pfet_01v8_lvt 43.34 [expr {$rail - 5.19}] 3 0.35 56 viagt 100
+fet    fb1_pi pfet_01v8_lvt 16.07 [expr {$rail - 5.19}] 3 0.35 40 viagt 100
+fet    fb1_p  pfet_01v8_lvt 43.34 [expr {$rail - 5.19}] 3 0.35 56 viagt 100
 
 # sel1 and sel2 drivers and the foot NAND
 foreach {name x} {inv1 0.3 buf1 2.41 inv2 4.52 buf2 6.63} {

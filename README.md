@@ -2,7 +2,7 @@
 
 r2r_driver is a rail-to-rail, constant-gm driver for the telemetry SAR ADC of a processor die, built on SKY130 at 1.8 V. It buffers on-die voltage and thermal sense nodes anywhere from 0.15 to 1.65 V at gain 1, and drives them at gains 2 and 4 into the 10 pF sampling capacitor. A complementary lvt input pair feeds a folded-cascode summing stage with a floating current source, a class-AB output and cascoded Miller compensation. A gm feedback loop holds the input transconductance to a res_high_po reference: a replica of two copies of each input pair device is unbalanced by a centred dV, a degenerated comparator pair (T2, in two halves) takes four times dV across R_ref, and their difference is integrated into the tail current of every pair.
 
-Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog. A self-checking Icarus testbench verifies it, the kit's stock OpenROAD flow places and routes it on sky130hd, and the function bench runs the routed netlist as kit cells. The other benches, which set the gain once at most, run the RTL through d_cosim. The core (r2r_input, r2r_classab and r2r_gmloop) is drawn by one Magic script a block and simulated from its extracted netlist, with each transistor's parallel fingers merged into one device; the bias block, the gain network and the wiring between blocks stay schematic, with estimated wire loads. A Python model (r2r/model.py) gives gain error, settling and noise from block simulations at each corner, and doc/datasheet.rst is the datasheet.
+Every block is a SPICE subcircuit on the kit's devices, hand-written but for the gain network, whose regular strings and switches are typed out by a short script committed beside it. The gain logic is synthesisable SystemVerilog. A self-checking Icarus testbench verifies it, the kit's stock OpenROAD flow places and routes it on sky130hd, and the function bench runs the routed netlist as kit cells. The other benches, which set the gain once at most, run the RTL through d_cosim. Every analog block is drawn by one Magic script and simulated from its extracted netlist, with each transistor's parallel fingers merged into one device; the wiring between the blocks is not drawn, and its loads come from a floorplan of the blocks. A Python model (r2r/model.py) gives gain error, settling and noise from block simulations at each corner, and doc/datasheet.rst is the datasheet.
 
 ## 1. Block diagram
 
@@ -39,35 +39,35 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit 9c350bf, which passed in 9 min 35 s and 60.9 CPU-minutes on 8 cores. Rows of signoff/r2r_driver.toml are simulated with r2r_input, r2r_classab and r2r_gmloop extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and r2r_bias and r2r_fbnet as schematic, and signoff labels such runs schematic because two blocks are not drawn. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The crossings configuration runs the gain-1 loop and the supply rejection at those four crossings with the core extracted. The worst corner crossings of every other row, from `make crossings`, are in the datasheet, section 4.1.
+The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit d716f09, which ran in 10 min 00 s and 62.0 CPU-minutes on 8 cores and failed only on the planted gain-1 switch fault, which still patched the gain network's netlist alone (fixed in commit 77bf9b6). Rows of signoff/r2r_driver.toml are simulated with all five analog blocks extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and the floorplan's wire loads between them, and signoff judges them as extracted. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The crossings configuration runs the gain-1 loop and the supply rejection at those four crossings with the five blocks extracted. The worst corner crossings of every other row, from `make crossings`, are in the datasheet, section 4.1.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
 | gm variation over 0.15 to 1.65 V | at most 10 % | 4.99 % | ff_hot (tt 2.54, ss_cold 2.79, ff_hot_1v71 3.05) | met |
-| unity-gain bandwidth, 10 pF | at least 8 MHz | 8.81 MHz | ff_hot_1v71, 1.65 V | met |
-| phase margin at gain 1 | at least 55 deg | 64.2 deg | ff_hot, 1.65 V | met |
+| unity-gain bandwidth, 10 pF | at least 8 MHz | 8.78 MHz | ff_hot_1v71, 1.65 V | met |
+| phase margin at gain 1 | at least 55 deg | 64.0 deg | ff_hot, 1.65 V | met |
 | settling to 1 mV, 0.5 V step | at most 400 ns | 221 ns | ss_cold, from 0.15 V | met |
 | input noise at 1 MHz | at most 30 nV/rtHz | 27.4 nV/rtHz | ff_hot_1v71, 1.65 V | met |
-| offset sigma, 30 samples | at most 4 mV | 3.19 mV | tt, 1.65 V | met |
+| offset sigma, 30 samples | at most 4 mV | 3.20 mV | tt, 1.65 V | met |
 | total power | at most 2 mW | 1.51 mW | tt, 0.15 V | met |
 | gm loop phase margin | at least 45 deg | 57.9 deg | ff_hot, 0.9 V | met |
-| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 59.1 deg | ff_hot, gain 2 | met |
-| start-up after a 1 us supply ramp | at most 5 us | 3.40 us | ss_cold | met |
-| function at tt, gains 1, 2 and 4 | at most 10 mV | 2.58 mV | tt | met |
-| function at every corner | at most 10 mV | 4.90 mV | ff_hot, gain 4 at 1.5 V (tt 2.58, ss_cold 1.93, ff_hot_1v71 4.72) | met |
-| model settling agreement | at most 15 % | 7.90 % | ff_hot (tt 4.34, ss_cold 7.86, ff_hot_1v71 5.28) | met |
+| loop-gain phase margin at gains 2 and 4 | at least 45 deg | 58.0 deg | ff_hot, gain 2 | met |
+| start-up after a 1 us supply ramp | at most 5 us | 3.42 us | ss_cold | met |
+| function at tt, gains 1, 2 and 4 | at most 10 mV | 2.48 mV | tt | met |
+| function at every corner | at most 10 mV | 4.77 mV | ff_hot, gain 4 at 1.5 V (tt 2.48, ss_cold 1.85, ff_hot_1v71 4.62) | met |
+| model settling agreement | at most 15 % | 14.4 % | ff_hot (tt 4.84, ss_cold 7.70, ff_hot_1v71 5.82) | met |
 | logic bench failures | 0 | 0 | Icarus | met |
 | setup slack, 5 % derate | at least 0 ns | 12.00 ns | slow, 1.60 V 100 C | met |
 | hold slack, 5 % derate | at least 0 ns | 0.196 ns | fast, 1.95 V -40 C | met |
 | routing and antenna violations | 0 | 0 | | met |
 | gm variation at tt (stretch) | at most 5 % | 2.54 % | tt | met |
-| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -43.1 dBc | tt | missed |
-| gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.58 % | ff_hot sample 6 (tt 4.81, ss_cold 7.12, ff_hot_1v71 4.89) | met |
-| gm variation at gains 2 and 4 (project) | at most 10 % | 3.54 % | ff_hot, gain 4 | met |
-| supply rejection at 10 kHz (project) | at least 46 dB | 53.5 dB | ff_hot_1v71, 1.65 V | met |
+| distortion, 1 Vpp at gain 2 (stretch) | below -60 dBc | -43.0 dBc | tt | missed |
+| gm variation, 30 mismatch samples at every corner (project) | at most 10 % | 7.84 % | ff_hot sample 6 (tt 5.08, ss_cold 7.26, ff_hot_1v71 5.08) | met |
+| gm variation at gains 2 and 4 (project) | at most 10 % | 3.53 % | ff_hot, gain 4 | met |
+| supply rejection at 10 kHz (project) | at least 46 dB | 53.4 dB | ff_hot_1v71, 1.65 V | met |
 | phase margin at gain 1 at the four crossings (project) | at least 55 deg | 57.5 deg | ss, 1.71 V, 105 C, low R and C, 1.65 V | met |
 | unity-gain bandwidth at the four crossings (project) | at least 8 MHz | 11.5 MHz | ff, 1.71 V, -40 C, high R and C, 1.65 V | met |
-| supply rejection at the four crossings (project) | at least 46 dB | 55.1 dB | ff, 1.71 V, 105 C, low R and C, 1.65 V | met |
+| supply rejection at the four crossings (project) | at least 46 dB | 55.0 dB | ff, 1.71 V, 105 C, low R and C, 1.65 V | met |
 | smallest Vds - Vdsat, schematic (project) | at least 30 mV | 30.9 mV | ff_hot, 1.65 V | met |
 | output pair Vds - Vdsat, schematic (project) | at least 30 mV | -231 mV | ff_low_hot, 1.65 V | out of reach |
 | off output device under 0.6 mA, schematic (project) | at most 25 % | 96.1 % | ff_hot, sinking | missed |
@@ -84,24 +84,29 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 | r2r_input | 25438 um2 | 3811 fF | vinn capacitance, at most 2.5 pF | 2.18 pF, ss_cold, 1.65 V |
 | r2r_classab | 5118 um2 | 812 fF | each Miller capacitance, 1.3 to 1.85 pF | 1.43 to 1.83 pF |
 | r2r_gmloop | 20054 um2 | 2925 fF | replica dV, 25 to 45 mV | 29.1 to 38.8 mV |
+| r2r_bias | 5763 um2 | 708 fF | vt2 against vdd / 2 under the comparator chain, within 10 mV | -2.69 to -2.50 mV |
+| r2r_fbnet | 6764 um2 | 654 fF | closed gain-1 switch from out to vinn, at most 400 Ohm | 341 Ohm, ss_cold |
+| total | 63137 um2 | 8910 fF | | |
 
-In that CI run r2r_driver, r2r_crossings, r2r_input, r2r_classab and r2r_gmloop ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
+The five blocks add up to 0.0631 mm2, 2.7 times the 0.0231 mm2 of the 130 nm amplifier with transconductance feedback in Design of a Rail-to-Rail Folded Cascode Amplifier with Transconductance Feedback Circuit (section III, Table II). The floorplan with the logic fills an outline of 276.6 by 288.7 um (design notes, section 58).
 
-The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit 9c350bf:
+In that CI run r2r_crossings, r2r_input, r2r_classab, r2r_gmloop, r2r_bias and r2r_fbnet ended SIGNOFF PASS, r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows, and r2r_driver met every binding row but failed its fault check: the standard-Vt gain-1 switch fault patched only the gain network's netlist, which no longer matched the drawn block. The fault now patches the layout script as well and rebuilds the block's extraction; in a `signoff run --only faults` of the driver on commit 77bf9b6 it drops the gain-1 margin to 26.1 deg (ss_cold, 0.9 V). The other three planted faults (a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) were caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
+
+The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit d716f09:
 
 | Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors | ff_hot_1v71 model / transistors |
 |--------|----------|----------|----------|----------|
 | gain error at gain 1 | -0.003 / 0.017 % | -0.003 / 0.016 % | -0.004 / 0.022 % | -0.007 / 0.024 % |
-| gain error at gain 2 | -0.045 / -0.025 % | -0.040 / -0.019 % | -0.063 / -0.043 % | -0.057 / -0.033 % |
-| gain error at gain 4 | -0.135 / -0.127 % | -0.113 / -0.108 % | -0.175 / -0.121 % | -0.154 / -0.101 % |
-| input noise at 1 MHz | 20.11 / 19.94 nV/rtHz | 18.00 / 17.99 nV/rtHz | 22.88 / 22.65 nV/rtHz | 26.47 / 26.33 nV/rtHz |
-| slowest settling from 0.15 / 0.65 / 1.15 V | 175.0 / 174.7, 102.1 / 100.5, 101.8 / 106.4 ns | 215.5 / 220.7, 131.3 / 142.5, 130.8 / 141.9 ns | 136.8 / 129.7, 78.9 / 77.8, 80.8 / 87.7 ns | 199.0 / 189.0, 125.9 / 132.6, 128.6 / 131.8 ns |
+| gain error at gain 2 | -0.042 / -0.023 % | -0.038 / -0.017 % | -0.060 / -0.040 % | -0.055 / -0.031 % |
+| gain error at gain 4 | -0.128 / -0.121 % | -0.107 / -0.103 % | -0.166 / -0.113 % | -0.147 / -0.095 % |
+| input noise at 1 MHz | 20.11 / 19.94 nV/rtHz | 18.00 / 17.99 nV/rtHz | 22.88 / 22.64 nV/rtHz | 26.47 / 26.33 nV/rtHz |
+| slowest settling from 0.15 / 0.65 / 1.15 V | 175.5 / 174.8, 101.5 / 100.3, 101.1 / 106.2 ns | 216.2 / 220.8, 131.4 / 142.4, 130.9 / 141.7 ns | 138.0 / 140.9, 73.0 / 77.4, 76.1 / 88.9 ns | 200.1 / 189.1, 125.5 / 132.5, 128.3 / 131.7 ns |
 
 The datasheet (doc/datasheet.rst) gives every figure with its minimum, typical and maximum, and the model's long records (settling from every start level, output error over the range) are in doc/model_records.rst.
 
 ## 4. Layout
 
-Each core block is drawn by one Magic Tcl script in layout/ from the kit's device generators, which places and wires its own units; `make layout` builds them into build/layout. The input block holds the nmos and pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, and the tails interdigitated beside them. The pictures are doc/r2r_input_layout.png, doc/r2r_classab_layout.png and doc/r2r_gmloop_layout.png (`make layout-png`). `make extract` takes Magic's extraction of each block from its own configuration (`signoff extract`) and merges the parallel fingers of each transistor into one device, with the widths summed, into build/merged. Those netlists, which keep all of Magic's wiring capacitance, are what every run of the driver simulates (design notes, section 52).
+Each analog block is drawn by one Magic Tcl script in layout/ from the kit's device generators, which places and wires its own units with the few drawing procedures of layout/draw.tcl; `make layout` builds them into build/layout. The input block holds the nmos and pmos pairs each in one common-centroid array of equal units with dummies, main and replica units interleaved, and the tails interdigitated beside them. The bias block keeps each mirror in one row with its reference in the middle and dummies at both ends, and the gain network draws both strings as columns of equal segments, each unit as two segments placed symmetrically about the array's centre. The pictures are doc/r2r_input_layout.png, doc/r2r_classab_layout.png, doc/r2r_gmloop_layout.png, doc/r2r_bias_layout.png and doc/r2r_fbnet_layout.png (`make layout-png`). `make floorplan` places the five blocks and the routed logic from their GDS files, measures each route between their port labels and prints the wire loads that r2r_analog carries, with the picture doc/r2r_floorplan.png. `make extract` takes Magic's extraction of each block from its own configuration (`signoff extract`) and merges the parallel fingers of each transistor into one device, with the widths summed, into build/merged. Those netlists, which keep all of Magic's wiring capacitance, are what every run of the driver simulates (design notes, section 52).
 
 ## 5. Commands
 
@@ -126,7 +131,7 @@ Longer records run outside CI: `make model-records` (the model's settling from e
 | Folder    | Contents |
 |-----------|----------|
 | cells/    | one subcircuit a block, the analog top r2r_analog and the macro r2r_driver; r2r_fbnet.spice is written by r2r_fbnet.py |
-| layout/   | one Magic script a drawn block, and the picture script |
+| layout/   | one Magic script a drawn block, the drawing procedures that they share, the picture script and the floorplan |
 | rtl/      | r2r_ctrl and its d_cosim shell |
 | flow/     | OpenROAD flow settings, constraints and run script of r2r_ctrl |
 | benches/  | one ngspice deck a bench, the model's block decks (benches/model), the Icarus testbench of r2r_ctrl and the corner-crossings configuration |
