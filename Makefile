@@ -163,7 +163,7 @@ model-records: rtl extract python-packages
 	$(PYTHON) -m r2r.model_bench --records $(MODEL_RECORDS)/records.csv --folder $(MODEL_RECORDS)/long \
 	    --header $(MODEL_RUN)/header.spice --netlist $(MODEL_RUN)/cells.spice
 	$(PYTHON) -m r2r.model_bench --report $(MODEL_RECORDS)/records.csv doc/model_records.rst \
-	    "signoff sim of the model bench at $(MODEL_CORNER) (extracted core blocks), sources of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells layout benches r2r || echo ' with local changes')"
+	    "signoff sim of the model bench at $(MODEL_CORNER) (five blocks extracted), sources of commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- cells layout benches r2r || echo ' with local changes')"
 
 test: pytest signoff
 
