@@ -1,10 +1,11 @@
 # ---------------------------------------------------------------------------
 # draw.tcl  drawing procedures that the block scripts source
 # ---------------------------------------------------------------------------
-# Rectangles, via stacks, metal runs and port labels on the 5 nm grid, and
-# the placing of one of the kit's generated devices with the few offsets
-# of its cell that wiring needs. Every length is in um. Each block script
-# places and wires its own devices; nothing here places or routes.
+# Rectangles, via stacks, metal runs, tap lines and port labels on the
+# 5 nm grid, and the placing of one of the kit's generated devices with the
+# few offsets of its cell that wiring needs. Every length is in um. Each
+# block script places and wires its own devices; nothing here places or
+# routes.
 
 proc ongrid {v} { expr {round($v * 200.0) / 200.0} }
 proc um {v} { format %.3fum [ongrid $v] }
@@ -100,4 +101,32 @@ proc ring {name side} {
          2 { expr {$x2 * 0.005 - $inset} }
         -2 { expr {$x1 * 0.005 + $inset} }
     }
+}
+
+# tap line of kind n or p filling the box, contacted along its length
+proc tapline {kind x1 y1 x2 y2} {
+    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
+    set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
+    rect $diffusion $x1 $y1 $x2 $y2
+    rect m1 $x1 $y1 $x2 $y2
+    if {$x2 - $x1 > $y2 - $y1} {
+        set m [expr {($y1 + $y2) / 2.0}]
+        rect li $x1 [expr {$m - 0.165}] $x2 [expr {$m + 0.165}]
+        set line [list [expr {$x1 + 0.51}] [expr {$m - 0.085}] [expr {$x2 - 0.51}] [expr {$m + 0.085}]]
+    } else {
+        set m [expr {($x1 + $x2) / 2.0}]
+        rect li [expr {$m - 0.165}] $y1 [expr {$m + 0.165}] $y2
+        set line [list [expr {$m - 0.085}] [expr {$y1 + 0.51}] [expr {$m + 0.085}] [expr {$y2 - 0.51}]]
+    }
+    rect $contact {*}$line
+    rect mcon {*}$line
+}
+
+# tap ring of kind n or p, 0.41 um wide inside the box
+proc tapring {kind x1 y1 x2 y2} {
+    set band 0.41
+    tapline $kind $x1 $y1 $x2 [expr {$y1 + $band}]
+    tapline $kind $x1 [expr {$y2 - $band}] $x2 $y2
+    tapline $kind $x1 $y1 [expr {$x1 + $band}] $y2
+    tapline $kind [expr {$x2 - $band}] $y1 $x2 $y2
 }

@@ -128,25 +128,6 @@ proc strap {y x1 x2} {
 
 # ---------------------------------------------------------------- taps and wells
 
-# tap line of kind n or p filling the box, contacted along its length
-proc tapline {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
-    rect $diffusion $x1 $y1 $x2 $y2
-    rect m1 $x1 $y1 $x2 $y2
-    if {$x2 - $x1 > $y2 - $y1} {
-        set m [expr {($y1 + $y2) / 2.0}]
-        rect li $x1 [expr {$m - 0.165}] $x2 [expr {$m + 0.165}]
-        set line [list [expr {$x1 + 0.51}] [expr {$m - 0.085}] [expr {$x2 - 0.51}] [expr {$m + 0.085}]]
-    } else {
-        set m [expr {($x1 + $x2) / 2.0}]
-        rect li [expr {$m - 0.165}] $y1 [expr {$m + 0.165}] $y2
-        set line [list [expr {$m - 0.085}] [expr {$y1 + 0.51}] [expr {$m + 0.085}] [expr {$y2 - 0.51}]]
-    }
-    rect $contact {*}$line
-    rect mcon {*}$line
-}
-
 # n-well over the box, with a tap ring 0.41 um wide 0.2 um inside its edge
 proc well {x1 y1 x2 y2} {
     rect nwell $x1 $y1 $x2 $y2
@@ -154,10 +135,7 @@ proc well {x1 y1 x2 y2} {
     set y1 [expr {$y1 + 0.2}]
     set x2 [expr {$x2 - 0.2}]
     set y2 [expr {$y2 - 0.2}]
-    tapline n $x1 $y1 $x2 [expr {$y1 + 0.41}]
-    tapline n $x1 [expr {$y2 - 0.41}] $x2 $y2
-    tapline n $x1 $y1 [expr {$x1 + 0.41}] $y2
-    tapline n [expr {$x2 - 0.41}] $y1 $x2 $y2
+    tapring n $x1 $y1 $x2 $y2
 }
 
 # ---------------------------------------------------------------- resistors

@@ -129,33 +129,6 @@ proc trunk {x width landings {low {}} {high {}}} {
 
 # ---------------------------------------------------------------- taps
 
-# Tap ring 0.41 um wide inside the box, kind n or p
-proc tapring {kind x1 y1 x2 y2} {
-    set diffusion [expr {$kind eq "n" ? "nsd" : "psd"}]
-    set contact   [expr {$kind eq "n" ? "nsc" : "psc"}]
-    set band 0.41
-    set sides [list \
-        h $x1 $y1 $x2 [expr {$y1 + $band}] \
-        h $x1 [expr {$y2 - $band}] $x2 $y2 \
-        v $x1 $y1 [expr {$x1 + $band}] $y2 \
-        v [expr {$x2 - $band}] $y1 $x2 $y2]
-    foreach {direction a1 b1 a2 b2} $sides {
-        rect $diffusion $a1 $b1 $a2 $b2
-        rect m1 $a1 $b1 $a2 $b2
-        if {$direction eq "h"} {
-            set middle [expr {($b1 + $b2) / 2}]
-            rect li $a1 [expr {$middle - 0.165}] $a2 [expr {$middle + 0.165}]
-            set line [list [expr {$a1 + 0.51}] [expr {$middle - 0.085}] [expr {$a2 - 0.51}] [expr {$middle + 0.085}]]
-        } else {
-            set middle [expr {($a1 + $a2) / 2}]
-            rect li [expr {$middle - 0.165}] $b1 [expr {$middle + 0.165}] $b2
-            set line [list [expr {$middle - 0.085}] [expr {$b1 + 0.51}] [expr {$middle + 0.085}] [expr {$b2 - 0.51}]]
-        }
-        rect $contact {*}$line
-        rect mcon {*}$line
-    }
-}
-
 proc island {x1 y1 x2 y2} {
     tapring n $x1 $y1 $x2 $y2
     rect nwell [expr {$x1 - 0.2}] [expr {$y1 - 0.2}] [expr {$x2 + 0.2}] [expr {$y2 + 0.2}]
