@@ -39,7 +39,7 @@ A gain change takes two rising clk edges. The new feedback switch closes on the 
 
 ## 3. Results
 
-The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit d716f09, which ran in 10 min 00 s and 62.0 CPU-minutes on 8 cores and failed only on the planted gain-1 switch fault, which still patched the gain network's netlist alone (fixed in commit 77bf9b6). Rows of signoff/r2r_driver.toml are simulated with all five analog blocks extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and the floorplan's wire loads between them, and signoff judges them as extracted. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The crossings configuration runs the gain-1 loop and the supply rejection at those four crossings with the five blocks extracted. The worst corner crossings of every other row, from `make crossings`, are in the datasheet, section 4.1.
+The table below gives the worst figure of every row over the four corners (tt: 1.8 V, 27 C; ss_cold: 1.71 V, -40 C, high passives; ff_hot: 1.89 V, 105 C, low passives; ff_hot_1v71: 1.71 V, 105 C, high passives) and the common modes or gains that the row names. The figures come from `bash .ci/run` (which runs `make test`) with an empty HOME on a fresh clone of commit e1c5218, which passed in 10 min 56 s and 68.5 CPU-minutes on 8 cores. Rows of signoff/r2r_driver.toml are simulated with all five analog blocks extracted (capacitance only, each as Magic extracts it with its parallel fingers merged into one device) and the floorplan's wire loads between them, and signoff judges them as extracted. The saturation, class-AB and switch leakage rows run on the schematic in their own configuration, at the four corners and the four other crossings. The crossings configuration runs the gain-1 loop and the supply rejection at those four crossings with the five blocks extracted. The worst corner crossings of every other row, from `make crossings`, are in the datasheet, section 4.1.
 
 | Row | Limit | Worst | Where | Status |
 |-----|-------|-------|-------|--------|
@@ -90,9 +90,9 @@ The drawn blocks' own configurations pass DRC (Magic's full rules and the kit's 
 
 The five blocks add up to 0.0631 mm2, 2.7 times the 0.0231 mm2 of the 130 nm amplifier with transconductance feedback in Design of a Rail-to-Rail Folded Cascode Amplifier with Transconductance Feedback Circuit (section III, Table II). The floorplan with the logic fills an outline of 276.6 by 288.7 um (design notes, section 58).
 
-In that CI run r2r_crossings, r2r_input, r2r_classab, r2r_gmloop, r2r_bias and r2r_fbnet ended SIGNOFF PASS, r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows, and r2r_driver met every binding row but failed its fault check: the standard-Vt gain-1 switch fault patched only the gain network's netlist, which no longer matched the drawn block. The fault now patches the layout script as well and rebuilds the block's extraction; in a `signoff run --only faults` of the driver on commit 77bf9b6 it drops the gain-1 margin to 26.1 deg (ss_cold, 0.9 V). The other three planted faults (a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) were caught. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
+In that CI run r2r_driver, r2r_crossings, r2r_input, r2r_classab, r2r_gmloop, r2r_bias and r2r_fbnet ended SIGNOFF PASS, and r2r_saturation SIGNOFF OPEN on its output pair and class-AB rows. Each of the four planted faults (a standard-Vt gain-1 feedback switch, a replica cascode on the wrong bias, two crossed drains in the input array and a select register that drops the old gain on the first edge) was caught. The gain-1 switch fault patches the gain network's layout script with its netlist and rebuilds the block's extraction, since the drawn switch is what the driver simulates. `signoff/pending` lists, with their reasons, the missed distortion stretch row, the out-of-reach output pair row, the missed class-AB row, the model's settling agreement at two corner crossings (`make crossings`, outside CI) and the parts not built yet, and the test command prints that list.
 
-The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit d716f09:
+The model (r2r/model.py) takes its parameters from block runs at each corner and is judged against the transistors on settling. Beside it, the model bench prints the following figures, each with its transistor counterpart from the same run (out from 0.65 to 1.15 V for the gain error, vcm 0.9 V for the noise), here from the CI run of commit e1c5218:
 
 | Figure | tt model / transistors | ss_cold model / transistors | ff_hot model / transistors | ff_hot_1v71 model / transistors |
 |--------|----------|----------|----------|----------|
