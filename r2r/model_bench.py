@@ -9,6 +9,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 import numpy as np
 
@@ -105,22 +106,28 @@ OPERATING = ("v(vgate)", "v(out)", "v(xdut.vctl_n)", "v(xdut.vctl_p)", "v(xdut.d
              "v(xdut.rpb)", "v(xdut.va)", "v(xdut.vb)", "i(vinj)")
 
 
+class RunningLoop(NamedTuple):
+    """The amplifier at one level with the gm loop running."""
+    point: dict
+    loop: model.Loop
+    low_frequency_gain: float
+    input_tau: float
+
+
 def running_loop(runner, level):
-    """Operating point, fitted loop, low-frequency loop gain and the input's
-    time constant with the gm loop running."""
-    folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level)
+    folder = runner.run(f"loop_{level}", "model/loop.sp", vcm=level, input=1)
     point = {name: printed(folder, name) for name in OPERATING}
     frequency, gain = loop_gain(folder)
     fitted = model.fit_loop(frequency, gain)
     frequency, real, imaginary = record(folder, "input.dat", ["frequency", "hr", "hi"])
     input_tau = model.input_time_constant(frequency, real + 1j * imaginary, fitted.unity_hz)
-    return point, fitted, abs(gain[0]), input_tau
+    return RunningLoop(point, fitted, abs(gain[0]), input_tau)
 
 
 def step_parameters(runner, loops, start, stop):
     """Held loop, its output offset, slew rate and gm loop recovery of one step."""
-    begin = loops[start][0]
-    end = loops[stop][0]
+    begin = loops[start].point
+    end = loops[stop].point
     tag = f"{start}_{stop}"
 
     folder = runner.run(f"held_{tag}", "model/loop.sp", vcm=stop, hold=1, vgate_hold=begin["v(vgate)"],
@@ -155,8 +162,8 @@ def modelled_step(runner, loops, first, second):
     rate. The source's edge is that of the transistors' step deck, and the
     input's time constant that at the start level."""
     held, offset, slew_rate, recovery_time, share = step_parameters(runner, loops, first, second)
-    time, out = model.step_response(held, loops[second][1], STEP, slew_rate, recovery_time, share, offset=offset,
-                                    edge=EDGE, input_tau=loops[first][3])
+    time, out = model.step_response(held, loops[second].loop, STEP, slew_rate, recovery_time, share, offset=offset,
+                                    edge=EDGE, input_tau=loops[first].input_tau)
     return time, out, slew_rate
 
 
@@ -201,8 +208,7 @@ def open_loop(runner, loops, setting, level, ratio):
     """Open-loop gain A0 = L(0) / beta and the DC current through the switch,
     with out at level."""
     if setting == 1:
-        point, _, low_frequency, _ = loops[level]
-        return low_frequency, point["i(vinj)"]
+        return loops[level].low_frequency_gain, loops[level].point["i(vinj)"]
     folder = runner.run(f"loop_gain{setting}_{level}", "model/loop.sp", vcm=level / setting, gain=setting)
     return abs(loop_gain(folder)[1][0]) / ratio, printed(folder, "i(vinj)")
 
@@ -233,7 +239,7 @@ def gain(runner, loops, figures):
 
 def noise(runner, loops, temperature_c, figures):
     """Needs the gain-1 switch resistance that gain() has put in figures."""
-    point = loops[NOISE_LEVEL][0]
+    point = loops[NOISE_LEVEL].point
     levels = {name: point[f"v(xdut.{name})"] for name in
               ("dna", "dnb", "dpa", "dpb", "rna", "rnb", "rpa", "rpb", "va", "vb", "vctl_n", "vctl_p")}
     folder = runner.run("stages", "model/stages.sp", vcm=NOISE_LEVEL, **levels)

@@ -10,7 +10,8 @@
 * of its way after 100 ns (84 of 233 mV at ff_hot from 0.65 to 1.15 V).
 
 .param vdd = 1.8  vcm = 0.9  gain = 1  hold = 0  vgate_hold = 0.9  vctlp_hold = 1.5
-.param acv = 1  aci = 0  acs = 0
+.param acv = 1  aci = 0  acs = 0  input = 0
+.csparam input = {input}
 
 vdd   vdd 0 {vdd}
 ibias vdd ibias 10u
@@ -70,14 +71,16 @@ let iyr = real(iy)
 let iyi = imag(iy)
 wrdata iinj.dat ixr ixi iyr iyi
 
-* the source's path to the pairs' gates, v(inp) / v(src)
-alterparam aci = 0
-alterparam acs = 1
-reset
-ac dec 20 1 1g
-let hr = real(v(inp))
-let hi = imag(v(inp))
-wrdata input.dat hr hi
+* the source's path to the pairs' gates, v(inp) / v(src), when asked for
+if input > 0.5
+  alterparam aci = 0
+  alterparam acs = 1
+  reset
+  ac dec 20 1 1g
+  let hr = real(v(inp))
+  let hi = imag(v(inp))
+  wrdata input.dat hr hi
+end
 .endc
 
 .end
