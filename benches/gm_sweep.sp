@@ -34,36 +34,8 @@ xbias   vdd 0 ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vfcn v
 xfb     vdd 0 out vfb vsense sel2 sel1 sel0 r2r_fbnet
 
 * wire loads of r2r_analog
-cwinp   inp      0 16.4f  $  94 um
-cwvinn  vinn     0  6.3f  $  36 um
-cwvfb   vfb      0  6.3f  $  36 um
-cwsense vsense   0 26.6f  $ 153 um
-cwout   out      0 26.2f  $ 150 um
-cwdna   dna      0 48.2f  $ 276 um
-cwdnb   dnb      0 51.2f  $ 294 um
-cwdpa   dpa      0 29.0f  $ 166 um
-cwdpb   dpb      0 29.4f  $ 169 um
-cwrna   rna      0 36.5f  $ 210 um
-cwrnb   rnb      0 36.7f  $ 211 um
-cwrpa   rpa      0 37.3f  $ 214 um
-cwrpb   rpb      0 38.0f  $ 218 um
-cwva    va       0 14.5f  $  83 um
-cwvb    vb       0 11.7f  $  67 um
-cwctln  vctl_n   0  4.2f  $  24 um
-cwctlp  vctl_p   0  4.4f  $  25 um
-cwibias ibias    0 19.1f  $ 110 um
-cwvbp   vbp      0  9.0f  $  52 um
-cwvt2   vt2      0 30.0f  $ 172 um
-cwcllo  vcl_lo   0 11.2f  $  64 um
-cwclhi  vcl_hi   0 10.7f  $  61 um
-cwbpdv  vbp_dv   0 30.8f  $ 177 um
-cwbndv  vbn_dv   0 30.8f  $ 177 um
-cwvcp   vcp      0 49.5f  $ 284 um
-cwvcn   vcn      0 48.7f  $ 280 um
-cwabn   vabn     0 64.2f  $ 369 um
-cwabp   vabp     0 57.3f  $ 329 um
-cwfcn   vfcn     0 59.0f  $ 339 um
-cwfcp   vfcp     0 63.2f  $ 363 um
+xwires  0 inp vinn vfb vsense out dna dnb dpa dpb rna rnb rpa rpb va vb vctl_n vctl_p
++ ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vcp vcn vabn vabp vfcn vfcp r2r_wires
 cload   out    0 10p
 
 * DC feedback, AC break

@@ -13,7 +13,17 @@ xgm     vdd vss vsense va vb rna rnb rpa rpb vctl_n vctl_p vcp vcn vabn vabp ibi
 xbias   vdd vss ibias vbp vcp vcn vabn vabp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vfcn vfcp r2r_bias
 xfb     vdd vss out vfb vsense sel2 sel1 sel0 r2r_fbnet
 
-* wires between blocks
+xwires  vss inp vinn vfb vsense out dna dnb dpa dpb rna rnb rpa rpb va vb vctl_n vctl_p
++ ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vcp vcn vabn vabp vfcn vfcp r2r_wires
+
+.ends r2r_analog
+
+* ---------------------------------------------------------------- wire loads
+* The gm sweep bench, which wires the blocks itself, takes the same loads.
+
+.subckt r2r_wires vss inp vinn vfb vsense out dna dnb dpa dpb rna rnb rpa rpb va vb vctl_n vctl_p
++ ibias vbp vt2 vcl_lo vcl_hi vbp_dv vbn_dv vcp vcn vabn vabp vfcn vfcp
+
 * Loads from the floorplan (design notes, section 58): route length times
 * 0.174 fF/um, the kit's figure for 0.4 um of metal3 over metal2. vinn's
 * route is shared between vinn and vfb, which r2r_driver joins.
@@ -54,4 +64,4 @@ cwabp   vabp   vss 57.3f  $ 329 um
 cwfcn   vfcn   vss 59.0f  $ 339 um
 cwfcp   vfcp   vss 63.2f  $ 363 um
 
-.ends r2r_analog
+.ends r2r_wires
