@@ -97,7 +97,8 @@ layout-png: layout
 
 # block placement, route lengths and the wire loads that r2r_analog takes
 floorplan: layout flow
-	$(KLAYOUT) -zz -r layout/floorplan.py -rd png=doc/r2r_floorplan.png
+	$(KLAYOUT) -zz -r layout/floorplan.py
+	$(KLAYOUT) -zz -r layout/png.py -rd gds=$(LAYOUT)/r2r_floorplan.gds -rd png=doc/r2r_floorplan.png
 
 # ---------------------------------------------------------------------------
 # Simulation and sign-off

@@ -695,7 +695,7 @@ At ss_rclow_hot the held loop of the step from 0.15 V (tails at their 0.15 V cur
 
 The wire loads between the blocks were guesses of 10 to 40 fF until every block was drawn. layout/floorplan.py (``make floorplan``) places the five drawn blocks and the routed logic from their own GDS files, reads every port label, and runs each net between blocks as one trunk with a drop from each terminal, horizontal or vertical at the median of its terminals, whichever is shorter. The load is the length times 0.174 fF/um, the kit's figure for a 0.4 um metal3 wire over metal2 (area 86.19 aF/um2 and fringe 69.85 aF/um a side, from the nominal extraction style of the kit's Magic technology file). Routes cross the blocks' own metal, so the figure over metal2 is used for the whole length, against 0.087 fF/um over field.
 
-The placement follows the short nets. The gm loop sits below the input block, mirrored, so that its tail-control ports face the tails of the input block, and the bias block beside it. The gain network sits above the input block at the middle, so that its vinn port lies 65 um above the pairs' vinn label, with the summing stage to its right and the logic to its left beside the select inputs. The picture is doc/r2r_floorplan.png, from ``make floorplan`` on the sources of commit d716f09.
+The placement follows the short nets. The gm loop sits below the input block, mirrored, so that its tail-control ports face the tails of the input block, and the bias block beside it. The gain network sits above the input block at the middle, so that its vinn port lies 65 um above the pairs' vinn label, with the summing stage to its right and the logic to its left beside the select inputs. The tables below come from ``make floorplan`` on the sources of commit d716f09, and the picture doc/r2r_floorplan.png from the same command after the script's clean-up, which prints the same tables.
 
 .. list-table::
    :header-rows: 1

@@ -1,7 +1,7 @@
 # ---------------------------------------------------------------------------
 # floorplan.py  block placement, route lengths and wire loads
 # ---------------------------------------------------------------------------
-# klayout -zz -r layout/floorplan.py [-rd png=doc/r2r_floorplan.png]
+# klayout -zz -r layout/floorplan.py, which writes build/layout/r2r_floorplan.gds
 
 import os
 import re
@@ -90,7 +90,9 @@ def kit_capacitance():
 
 
 def load_blocks(top_layout):
+    """The placed blocks in one top cell, their port labels and outlines."""
     ports = {}
+    outlines = {}
     top = top_layout.create_cell("r2r_floorplan")
     for block, (x0, y0, mirrored) in PLACE.items():
         path = LOGIC if block == "r2r_ctrl" else os.path.join(BUILD, block + ".gds")
@@ -112,10 +114,10 @@ def load_blocks(top_layout):
         copy = top_layout.create_cell(block)
         copy.copy_tree(cell)
         top.insert(db.DCellInstArray(copy.cell_index(), place))
-        PLACE[block] = (x0, y0, x0 + box.width(), y0 + box.height())
+        outlines[block] = (x0, y0, x0 + box.width(), y0 + box.height())
     for name, xy in PINS.items():
         ports[f"pin.{name}"] = xy
-    return top, ports
+    return top, ports, outlines
 
 
 def route(points):
@@ -137,21 +139,20 @@ def route(points):
 
 
 def main():
-    picture = globals().get("png")
     layout = db.Layout()
     layout.dbu = 0.001
-    top, ports = load_blocks(layout)
+    top, ports, outlines = load_blocks(layout)
     marker = layout.layer(72, 20)
     per_um = kit_capacitance()
 
     print(f"kit: {LAYER} {WIDTH} um wide over metal2, {per_um:.1f} aF/um")
     print(f"{'block':<12} {'x':>7} {'y':>7} {'width':>7} {'height':>7} {'area':>8}")
     total = 0.0
-    for block, (x1, y1, x2, y2) in PLACE.items():
+    for block, (x1, y1, x2, y2) in outlines.items():
         area = (x2 - x1) * (y2 - y1)
         total += area
         print(f"{block:<12} {x1:7.1f} {y1:7.1f} {x2 - x1:7.1f} {y2 - y1:7.1f} {area:8.0f}")
-    outline = [max(v[2] for v in PLACE.values()), max(v[3] for v in PLACE.values())]
+    outline = [max(v[2] for v in outlines.values()), max(v[3] for v in outlines.values())]
     print(f"{'blocks':<12} {'':>31} {total:8.0f}")
     print(f"{'outline':<12} {'':>7} {'':>7} {outline[0]:7.1f} {outline[1]:7.1f} {outline[0] * outline[1]:8.0f}")
 
@@ -165,18 +166,6 @@ def main():
             top.shapes(marker).insert(db.DPath([db.DPoint(*a), db.DPoint(*b)], 1.0))
         print(f"{net:<8} {length:10.0f} {length * per_um / 1000:8.1f}")
 
-    if picture:
-        layout.write(os.path.join(BUILD, "r2r_floorplan.gds"))
-        view = db.LayoutView()
-        view.load_layout(os.path.join(BUILD, "r2r_floorplan.gds"), 0)
-        view.max_hier()
-        view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.set_config("text-visible", "false")
-        box = top.dbbox()
-        view.zoom_box(box.enlarged(box.width() * 0.02, box.height() * 0.02))
-        view.save_image(picture, 800, int(800 * box.height() / box.width()))
-
+    layout.write(os.path.join(BUILD, "r2r_floorplan.gds"))
 
 main()
