@@ -900,3 +900,8 @@ With r2r_bias and r2r_fbnet extracted, their internal wire estimates gone and th
 The loop margins lose a degree at most. The gain network's extracted wiring puts 44 fF on vinn and 63 fF on out, against the 10 and 20 fF estimated inside it, and the floorplan's route to vinn (12.6 fF) replaces 30 fF estimated between the blocks, so vinn carries about 57 against 40 fF of wiring in all. The gain-1 switch reads 341 against 322 Ohm at ss_cold. The fold nodes carry 29 to 51 fF of route instead of 15 fF, which slows the settling from 0.15 V at ff_hot by 11 ns. The saturation configuration runs on the schematic and its DC rows did not move.
 
 At the crossings (``make crossings`` on commit 77bf9b6, five blocks extracted) the worst gain-1 margin stays 57.5 deg at ss_rclow_hot, the slowest settling rose from 285 to 292 ns (ss_rclow_cold, from 0.15 V), the gain-2 margin fell from 58.2 to 57.1 deg (ss_rclow_hot) and the worst function level fell from 5.02 to 4.88 mV (ff_low_hot). The model's agreement there now reads 14.7, 8.7, 15.9 and 6.3 % at ff_low_hot, ss_rclow_cold, ss_rclow_hot and ff_rchigh_cold, against 14.6, 16.6, 16.0 and 6.1 % before.
+
+62. Planted switch fault on a drawn block
+=========================================
+
+The first CI run with the gain network drawn (commit d716f09) failed its fault check: the standard-Vt gain-1 switch patch changed only the gain network's netlist, and signoff refused the unchanged extraction as no longer matching it (13 against 14 standard-Vt nmos, 4 against 3 lvt nmos), so no row could judge the fault. The patch now changes the three switch devices in layout/r2r_fbnet.tcl with the netlist, and the fault rebuilds the block's merged extraction before it runs. In the CI run of commit 4bf79e6 it drops the gain-1 margin at ss_cold, 0.9 V, to 26.1 deg, against 71.1 deg without it.
